@@ -1,0 +1,31 @@
+rapmix two-tone iip3, -30 dbm tones at 2.440 and 2.450 ghz, lo 2.40 ghz
+.include ../cells/rapmix_micro.spice
+.include ../cells/rapmix_quad.spice
+.include ../cells/rapmix_tia.spice
+.include ../cells/rapmix_bias.spice
+.include ../cells/rapmix_test.spice
+.include ../cells/rapmix_top.spice
+.include rig.spice
+
+.param lo_emf=0.632
+
+* two -30 dbm tones in series
+vrf1 rf_src rf_mid dc 0 sin(0 20m 2.44g)
+vrf2 rf_mid 0 dc 0 sin(0 20m 2.45g)
+vtest test_src 0 0
+vrst rst_src 0 0
+vten ten_src 0 0
+vpsel psel_src 0 0
+vmux1 mux1_src 0 0
+vmux0 mux0_src 0 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save v(rf) v(if_p) v(if_n)
+tran 5p 150n 0 5p
+wrdata iip3.txt v(rf) v(if_p) v(if_n)
+.endc
+.end

@@ -1,0 +1,100 @@
+Design review
+=============
+
+The architecture was reviewed against the specification before any circuit was drawn, and the
+plan was fixed as stated in the table. A second reading of the plan added case R1. Each case
+names the bench, row or test that covers it. A case whose part is not built yet says so, and
+its part is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - ss_cold, 1.62 V, LO at rest. With the quad's bodies on vss the LVT threshold rises by
+       0.13 to 0.17 V, the quad common source falls below the input node and M1 leaves
+       saturation.
+     - high
+     - Each quad pair sits in an isolated p-well tied to its common source. vlo_cm comes from a
+       replica of M2, M1 and one switch at the switch current density.
+     - Headroom table in the design notes; rows cg and s11 at ss_cold
+   * - DR2
+     - ss_cold and ss_hot, 1.62 V. M1's body effect adds 0.10 to 0.19 V, vb_cg starves its
+       replica's current source, Rin rises to 67 to 90 Ω and cg loses up to 2.7 dB.
+     - high
+     - M1 sits in an isolated p-well tied to rf. Overdrives about 0.1 V. vb_cg at most 1.45 V
+       at ss_cold.
+     - Headroom table; rows cg and s11 at both slow corners
+   * - DR3
+     - The gain window used the whole spread and the whole test-mode limit. The RF-only losses
+       (commutation, quad common-source pole, IF pole) do not cancel over corners and the 1 MHz
+       test does not see them.
+     - high
+     - Each RF-only loss is budgeted at every corner, 1.4 dB total variation at most. The cg
+       bench prints the parked 40 MHz gain beside the conversion gain.
+     - Goal cg_spread_db, row testmode, figures parked_db and rf_loss_db of the cg bench
+   * - DR4
+     - ss_hot, 1.62 V. A PMOS source needs 0.39 to 0.45 V at 125 C and closes the IF
+       amplifier's input window. A 0.1 mA source mismatch moves the input common mode by 36 mV.
+     - medium
+     - PMOS saturation voltage 0.25 V or less at ss_hot. vcm_ref is vdd less a PMOS
+       saturation replica. The PMOS currents come from the input stage's reference.
+     - Headroom table; rows tia_pm_dm, tia_pm_cm and cg at ss_hot
+   * - DR5
+     - Power-up with tck idle and rst_n floating. The sequencer's state register wakes at
+       random and may park the quad for good.
+     - medium
+     - The test pin, pulled low on chip, gates every test output. rst_n is pulled low on chip.
+       Undefined states decode as idle.
+     - Pull-downs and test gating in rapmix_test (testmode bench); the sequencer and its
+       power-up case are not built yet (row seq_reset, pending)
+   * - DR6
+     - A planted fault of M2 at half width does not fail s11 (Rin only reaches about 70 Ω).
+     - high
+     - The fault drops a digit from M2's width (a tenth).
+     - Fault ``tests/faults/m2_width.patch``, which must fail row s11
+   * - DR7
+     - The noise estimate added only the ideal commutation term and read about 1.4 dB low.
+     - medium
+     - NF_DSB ≈ NF_parked + 20·log10(G_parked / CG) − 3.01 dB, with CG from a transient in the
+       same deck.
+     - nf bench (measure.nf)
+   * - DR8
+     - The LO-to-IF row judges every one of ten mismatch samples, but the plan budgeted the
+       mean. The worst of ten lies about 6.7 dB below the mean.
+     - medium
+     - The worst of ten is budgeted at 38 dB, counting the M1 to M3 DC mismatch that the quad
+       commutates to the LO frequency.
+     - loif bench, ten fixed-seed samples, worst sample printed
+   * - DR9
+     - The model bench needs about 240 s a corner, not 150 s.
+     - low
+     - CI budget updated to 12 to 15 minutes on eight workers.
+     - CI wall time recorded in the README
+   * - DR10
+     - Rin of 70 Ω with 300 fF gives −13.4 dB at 2.5 GHz, not −14 dB.
+     - low
+     - S11 budget restated as −13 dB or better.
+     - s11 bench
+   * - DR11
+     - Test mode, state A. A 100 Ω LO termination between the quad gates puts the supply across
+       100 Ω when the gates are parked at opposite rails.
+     - high
+     - The termination sits across the lo_p and lo_n pins, ahead of the coupling capacitors.
+       Only the 20 kΩ bias resistors reach the gates.
+     - testmode bench, figures gate_p_a_v, gate_n_a_v, gate_p_b_v, gate_n_b_v,
+       idd_park_a_ma and idd_park_b_ma
+   * - R1
+     - The IF amplifier can latch with its outputs low at power-up. Its input common mode
+       comes only from its outputs through Rf, so with the outputs near 0 V the NMOS input pair
+       is off and the second stage holds the outputs low. The startup row watched only the
+       bias current.
+     - high
+     - The startup bench starts every node of the mixer at 0 V and also measures the IF
+       amplifier's output common mode, which must settle within 20 mV of vcm_ref.
+     - Project row tia_start (startup bench, figure tia_settle_us)

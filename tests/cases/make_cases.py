@@ -1,0 +1,119 @@
+import math
+import numpy as np
+from pathlib import Path
+
+CASES = Path(__file__).resolve().parent
+rng = np.random.default_rng(7)
+
+
+def lines(names, columns):
+    out = ["".join(f" {n:<15s}" for n in names)]
+    for row in np.column_stack(columns):
+        out.append("".join(f"{v: .8e} " for v in row))
+    return out
+
+
+def save(folder, name, text_lines):
+    path = CASES / folder
+    path.mkdir(parents=True, exist_ok=True)
+    (path / name).write_text("\n".join(text_lines) + "\n")
+
+
+def uneven(stop, step):
+    time = [0.0]
+    while time[-1] + step < stop:
+        time.append(time[-1] + step * rng.uniform(0.5, 1.0))
+    time.append(stop)
+    return np.array(time)
+
+
+def mixer(time, tones):
+    rf = sum(0.01 * np.cos(2 * math.pi * f * time) for f in tones)
+    half = sum(0.015 * np.cos(2 * math.pi * (f - 2.4e9) * time + 0.4) for f in tones)
+    return ["time", "v(rf)", "v(if_p)", "v(if_n)"], [time, rf, 0.9 + half, 0.9 - half]
+
+
+# cg, stopped at 80 ns
+names, columns = mixer(uneven(80e-9, 0.5e-9), [2.44e9])
+save("cg_truncated", "cg.txt", lines(names, columns))
+
+# cg, a negative v(rf) run into the time field
+names, columns = mixer(uneven(100e-9, 0.5e-9), [2.44e9])
+text = lines(names, columns)
+row = next(i for i in range(100, len(text)) if text[i].split()[1].startswith("-"))
+fields = text[row].split()
+text[row] = f" {fields[0]}{fields[1]}  {fields[2]}  {fields[3]} "
+save("cg_garbled", "cg.txt", text)
+
+# iip3, stopped at 120 ns
+names, columns = mixer(uneven(120e-9, 0.5e-9), [2.44e9, 2.45e9])
+save("iip3_truncated", "iip3.txt", lines(names, columns))
+
+# iip3, a failed point written as nan
+names, columns = mixer(uneven(150e-9, 0.5e-9), [2.44e9, 2.45e9])
+text = lines(names, columns)
+fields = text[200].split()
+text[200] = f" {fields[0]} {fields[1]} -nan            -nan            "
+save("iip3_garbled", "iip3.txt", text)
+
+# s11, ac dec 20 0.4e9 2.5e9 stops at 2.249 GHz
+frequency = 0.4e9 * 10 ** (np.arange(16) / 20)
+port = 0.5 * (1 + 0.2 * np.exp(-1j * frequency / 1e9))
+save("s11_narrow", "s11.txt", lines(["frequency", "v(port)", "v(port)"], [frequency, port.real, port.imag]))
+
+# s11, last row cut after the real part
+frequency = np.geomspace(0.3e9, 3e9, 21)
+port = 0.5 * (1 + 0.2 * np.exp(-1j * frequency / 1e9))
+text = lines(["frequency", "v(port)", "v(port)"], [frequency, port.real, port.imag])
+text[-1] = text[-1][:32]
+save("s11_garbled", "s11.txt", text)
+
+# testmode, stopped at 35 us
+time = uneven(35e-6, 100e-9)
+rf = 0.01 * np.sin(2 * math.pi * 1e6 * time)
+sense = 0.9 + 0.02 * np.sin(2 * math.pi * 1e6 * time) * np.where((time // 10e-6) % 2 == 0, 1, -1)
+save("testmode_truncated", "tm.txt", lines(["time", "v(rf)", "v(sense)"], [time, rf, sense]))
+
+# testmode, two runs appended
+time = uneven(40e-6, 200e-9)
+rf = 0.01 * np.sin(2 * math.pi * 1e6 * time)
+sense = 0.9 + 0.02 * np.sin(2 * math.pi * 1e6 * time)
+text = lines(["time", "v(rf)", "v(sense)"], [time, rf, sense])
+save("testmode_garbled", "tm.txt", text + text[1:])
+
+# noise, swept only to 30 MHz
+frequency = np.geomspace(1e6, 30e6, 31)
+inoise = 2.3e-9 * np.sqrt(1 + 1e7 / frequency)
+save("nf_narrow", "noise.txt", lines(["frequency", "onoise_spectrum", "inoise_spectrum"], [frequency, 3 * inoise, inoise]))
+
+# noise, infinite input density where the gain vanished
+frequency = np.geomspace(1e6, 1e9, 61)
+inoise = 2.3e-9 * np.sqrt(1 + 1e7 / frequency)
+text = lines(["frequency", "onoise_spectrum", "inoise_spectrum"], [frequency, 3 * inoise, inoise])
+fields = text[33].split()
+text[33] = f" {fields[0]}  {fields[1]}  inf            "
+save("nf_garbled", "noise.txt", text)
+
+# loop, swept only to 100 kHz, |T| still above 1
+frequency = np.geomspace(1e2, 1e5, 31)
+loop = 1000 / ((1 + 1j * frequency / 1e4) * (1 + 1j * frequency / 1e7))
+save("loop_short", "loop.txt", lines(["frequency", "v(t)", "v(t)"], [frequency, loop.real, loop.imag]))
+
+# loop, written as magnitude only under a complex header
+frequency = np.geomspace(1e2, 1e9, 71)
+loop = 1000 / ((1 + 1j * frequency / 1e4) * (1 + 1j * frequency / 1e7))
+text = lines(["frequency", "v(t)"], [frequency, np.abs(loop)])
+text[0] = lines(["frequency", "v(t)", "v(t)"], [frequency[:1], [0], [0]])[0]
+save("loop_garbled", "loop.txt", text)
+
+# settle, cut while still ringing
+time = uneven(3e-6, 20e-9)
+ring = 0.1 * np.exp(-time / 1e-6) * np.cos(2 * math.pi * 2e6 * time)
+save("settle_truncated", "start.txt", lines(["time", "v(if_p)", "v(if_n)"], [time, 0.9 + ring, 0.9 + ring]))
+
+# settle, a letter o in an exponent
+time = uneven(20e-6, 100e-9)
+ring = 0.1 * np.exp(-time / 1e-6) * np.cos(2 * math.pi * 2e6 * time)
+text = lines(["time", "v(if_p)", "v(if_n)"], [time, 0.9 + ring, 0.9 + ring])
+text[120] = text[120].replace("e-01", "e-O1", 1)
+save("settle_garbled", "start.txt", text)

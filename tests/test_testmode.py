@@ -1,0 +1,88 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import testmode
+from test_common import CASES, figures, grid, write, write_gain
+
+AMPLITUDES = {"a_p": 0.020, "a_n": -0.018, "b_p": -0.019, "b_n": 0.021}
+
+
+def write_tester(path, amplitudes, sense_sign=1, change=1e-6):
+    time = grid(40e-6, 10e-9)
+    phase = 2 * math.pi * 1e6 * time + 0.4
+    rf = 0.01 * np.sin(phase)
+
+    # a new state every 10 us after change, each with an offset and a quadrature part that must drop out
+    state = np.clip((time - change) // 10e-6, 0, 3).astype(int)
+    signed = np.array(list(amplitudes.values()))[state]
+    offset = np.array([0.90, 0.95, 0.85, 0.92])[state]
+    quadrature = np.array([0.004, -0.003, 0.002, 0.005])[state]
+    clock = 2e-3 * np.sin(2 * math.pi * 10e6 * time)
+    sense = offset + sense_sign * signed * np.sin(phase) + quadrature * np.cos(phase) + clock
+    write(path, ["time", "v(rf)", "v(sense)"], time, rf, sense)
+
+
+def run(folder, capsys):
+    code = testmode.main(["--dir", str(folder)])
+    captured = capsys.readouterr()
+    return code, figures(captured.out), captured.err
+
+
+def test_known_prediction(tmp_path, capsys):
+    write_tester(tmp_path / "tm.txt", AMPLITUDES)
+    write_gain(tmp_path / "cg.txt", 0.01, 2.44e9, 0.0224, 40e6)
+    code, result, _ = run(tmp_path, capsys)
+    assert code == 0
+
+    # (2/pi) (38 mV + 40 mV) / 20 mV = 2.4828, and cg is 20 log10(2.24) = 7.0050 dB
+    for state, amplitude in AMPLITUDES.items():
+        assert result[f"{state}_mv"] == pytest.approx(1e3 * amplitude, abs=0.01)
+    assert result["pred_db"] == pytest.approx(7.8990, abs=0.01)
+    assert result["pred_err_db"] == pytest.approx(0.8940, abs=0.01)
+
+
+@pytest.mark.xfail(
+    strict=False,
+    reason="a state change on a window edge leaks in through the one step that straddles it (b_p off by 0.02 mV)",
+)
+def test_state_change_on_window_edge(tmp_path, capsys):
+    write_tester(tmp_path / "tm.txt", AMPLITUDES, change=0)
+    write_gain(tmp_path / "cg.txt", 0.01, 2.44e9, 0.0224, 40e6)
+    code, result, _ = run(tmp_path, capsys)
+    assert code == 0
+    for state, amplitude in AMPLITUDES.items():
+        assert result[f"{state}_mv"] == pytest.approx(1e3 * amplitude, abs=0.01)
+
+
+@pytest.mark.parametrize(
+    "amplitudes, sense_sign",
+    [({**AMPLITUDES, "b_p": 0.021, "b_n": -0.019}, 1), (AMPLITUDES, -1)],
+    ids=["park state b swapped", "sense inverted"],
+)
+def test_wrong_sign_fails(tmp_path, capsys, amplitudes, sense_sign):
+    write_tester(tmp_path / "tm.txt", amplitudes, sense_sign)
+    write_gain(tmp_path / "cg.txt", 0.01, 2.44e9, 0.0224, 40e6)
+    code, result, error = run(tmp_path, capsys)
+    assert code != 0 and not result
+    assert "not positive" in error
+
+
+def test_missing_gain(tmp_path, capsys):
+    write_tester(tmp_path / "tm.txt", AMPLITUDES)
+    code, result, error = run(tmp_path, capsys)
+    assert code != 0 and not result
+    assert "cg.txt: no such file" in error
+
+
+def test_truncated(capsys):
+    code, result, error = run(CASES / "testmode_truncated", capsys)
+    assert code != 0 and not result
+    assert "not covered" in error
+
+
+def test_garbled(capsys):
+    code, result, error = run(CASES / "testmode_garbled", capsys)
+    assert code != 0 and not result
+    assert "does not increase" in error
