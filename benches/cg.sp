@@ -7,6 +7,9 @@ rapmix conversion gain, lo 2.40 ghz, rf 2.44 ghz at -30 dbm, and the parked 40 m
 .include ../cells/rapmix_top.spice
 .include rig.spice
 
+vsup vsup 0 {vdd}
+rsup vsup vdd 0.1
+
 .param lo_emf=0.632 rf_freq=2.44g park=0
 
 * -30 dbm available is 20 mv peak emf

@@ -7,6 +7,9 @@ rapmix supply current, lo and rf applied, test mode off
 .include ../cells/rapmix_top.spice
 .include rig.spice
 
+vsup vsup 0 {vdd}
+rsup vsup vdd 0.1
+
 .param lo_emf=0.632
 
 vrf rf_src 0 dc 0 sin(0 20m 2.44g)

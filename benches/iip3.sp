@@ -7,6 +7,9 @@ rapmix two-tone iip3, -30 dbm tones at 2.440 and 2.450 ghz, lo 2.40 ghz
 .include ../cells/rapmix_top.spice
 .include rig.spice
 
+vsup vsup 0 {vdd}
+rsup vsup vdd 0.1
+
 .param lo_emf=0.632
 
 * two -30 dbm tones in series

@@ -7,6 +7,9 @@ rapmix lo-to-if rejection, lo at 2.40 ghz, rf source at rest
 .include ../cells/rapmix_top.spice
 .include rig.spice
 
+vsup vsup 0 {vdd}
+rsup vsup vdd 0.1
+
 .param lo_emf=0.632
 
 vrf rf_src 0 dc 0

@@ -7,6 +7,9 @@ rapmix dsb noise figure estimate, .noise with the quad parked, cg and parked gai
 .include ../cells/rapmix_top.spice
 .include rig.spice
 
+vsup vsup 0 {vdd}
+rsup vsup vdd 0.1
+
 .param lo_emf=0.632 rf_freq=2.44g park=0
 
 vrf rf_src 0 dc 0 sin(0 20m {rf_freq}) ac 1

@@ -1,7 +1,3 @@
-* supply
-vsup vsup 0 {vdd}
-rsup vsup vdd 0.1
-
 * lo, 0 dbm available on each phase, 180 degrees apart
 vlop lo_src_p 0 dc 0 sin(0 {lo_emf} 2.4g 0 0 0)
 vlon lo_src_n 0 dc 0 sin(0 {lo_emf} 2.4g 0 0 180)

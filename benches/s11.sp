@@ -7,6 +7,9 @@ rapmix rf input match, 0.4 to 2.5 ghz, lo at rest
 .include ../cells/rapmix_top.spice
 .include rig.spice
 
+vsup vsup 0 {vdd}
+rsup vsup vdd 0.1
+
 .param lo_emf=0
 
 vrf rf_src 0 dc 0 ac 1

@@ -7,6 +7,9 @@ rapmix test-mode prediction, 1 mhz tone in both park states, against the rf conv
 .include ../cells/rapmix_top.spice
 .include rig.spice
 
+vsup vsup 0 {vdd}
+rsup vsup vdd 0.1
+
 .param lo_emf=0.632 rf_freq=2.44g tm=0
 
 * a_p, a_n, b_p, b_n, 10 us each, changing 0.2 us after each measuring window
