@@ -1,8 +1,8 @@
 .subckt rapmix_test test rst_n test_en park_sel mux1 mux0 gate_p gate_n if_p if_n ib_copy sense vdd vss
 
-* weak pull-downs, about 2 uA at 1.8 V
-xpdt test vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpdr rst_n vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak pull-downs, about 3 uA at 1.8 V
+xpdt test vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdr rst_n vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * test buffer
 xbt1 test test_b vdd vss rapmix_test_inv

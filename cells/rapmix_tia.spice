@@ -24,9 +24,9 @@ xmtail2 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 as=2.9 ad=1.45 
 xmtail3 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 as=2.9 ad=1.45 ps=21.16 pd=10.58
 xmtail4 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 as=2.9 ad=1.45 ps=21.16 pd=10.58
 xmtail5 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 as=2.9 ad=1.45 ps=21.16 pd=10.58
-* lvt keeps the tail in saturation with the input at 1.15 V, gm/id 18
-xminput_p stage1_p x_p tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.35 nf=8 as=8.7 ad=6.96 ps=62.9 pd=50.32
-xminput_n stage1_n x_n tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.35 nf=8 as=8.7 ad=6.96 ps=62.9 pd=50.32
+* 0.13 mA a side, tail keeps 0.16 V above vdsat at ss_hot
+xminput_p stage1_p x_p tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.35 nf=8 as=8.7 ad=6.96 ps=62.9 pd=50.32
+xminput_n stage1_n x_n tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.35 nf=8 as=8.7 ad=6.96 ps=62.9 pd=50.32
 * 2.6 times the cmfb diode, so the cmfb pair balances at 160 uA a side
 xmload_p stage1_p cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=0.25 nf=5 as=5.39 ad=5.39 ps=38.94 pd=38.94
 xmload_n stage1_n cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=0.25 nf=5 as=5.39 ad=5.39 ps=38.94 pd=38.94
@@ -95,8 +95,8 @@ xcsense_n if_n sense sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * two units, 108 uA
 xmcmtail1 cmtail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 as=2.9 ad=1.45 ps=21.16 pd=10.58
 xmcmtail2 cmtail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 as=2.9 ad=1.45 ps=21.16 pd=10.58
-xmcmsense cmlift sense cmtail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
-xmcmreference balance_lift vcm_ref cmtail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
+xmcmsense cmlift sense cmtail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
+xmcmreference balance_lift vcm_ref cmtail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
 
 * load gate drive
 * the load gates sit 0.35 V below the cmfb pair's drain, which would otherwise leave that pair in triode at ss_cold

@@ -5,8 +5,9 @@ import numpy as np
 from measure import cg
 from measure.common import MeasureError, db20, folder, load, parser, run
 
-# tester scale k, one value for all corners, 1.0 until fixed at tt
-SCALE = 1.0
+# tester scale k, one value for all corners
+# set once at tt as cg over the unscaled prediction: the testmode bench read pred_err_db = 0.917 with k = 1
+SCALE = 0.900
 
 FREQUENCY = 1e6
 WINDOWS = ((2e-6, 10e-6), (12e-6, 20e-6), (22e-6, 30e-6), (32e-6, 40e-6))

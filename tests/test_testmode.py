@@ -36,11 +36,16 @@ def test_known_prediction(tmp_path, capsys):
     code, result, _ = run(tmp_path, capsys)
     assert code == 0
 
-    # (2/pi) (38 mV + 40 mV) / 20 mV = 2.4828, and cg is 20 log10(2.24) = 7.0050 dB
+    # k (2/pi) (38 mV + 40 mV) / 20 mV = 2.4828 k, and cg is 20 log10(2.24) = 7.0050 dB
+    scale_db = 20 * math.log10(testmode.SCALE)
     for state, amplitude in AMPLITUDES.items():
         assert result[f"{state}_mv"] == pytest.approx(1e3 * amplitude, abs=0.01)
-    assert result["pred_db"] == pytest.approx(7.8990, abs=0.01)
-    assert result["pred_err_db"] == pytest.approx(0.8940, abs=0.01)
+    assert result["pred_db"] == pytest.approx(7.8990 + scale_db, abs=0.01)
+    assert result["pred_err_db"] == pytest.approx(0.8940 + scale_db, abs=0.01)
+
+
+def test_scale_is_fixed():
+    assert testmode.SCALE == pytest.approx(0.900, abs=1e-9)
 
 
 @pytest.mark.xfail(
