@@ -16,7 +16,25 @@ Rapmix is a wideband, inductorless CMOS Gilbert micromixer downconverter for the
 
 Figures from the schematic with estimated wire loads and junction areas. The layout is not drawn yet, so no figure is extracted. Each value was printed by the named bench in `signoff run signoff/rapmix.toml`, at the corners of the specification (tt 1.8 V 27 C; ss_hot ss 1.62 V 125 C; ss_cold ss 1.62 V −40 C; ff_cold ff 1.98 V −40 C; resistors and capacitors high at ss, low at ff).
 
-RESULTS_TABLE
+| Row | Unit | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
+|---|---|---|---|---|---|---|---|
+| cg | dB | ≥ 7 | 12.52 | 11.97 | 12.59 | 12.42 | cg |
+| s11 | dB | ≤ −9 | −13.30 | −12.91 | −12.87 | −13.16 | s11 |
+| iip3 | dBm | ≥ −8 | 2.20 |  |  |  | iip3 |
+| testmode | dB | −1.5 to 1.5 | 0.00 | −0.57 | −1.80 | 3.06 | testmode |
+| idd | mA | ≤ 8 | 3.36 | 2.90 | 2.90 | 3.80 | idd |
+| tia_pm_dm | deg | ≥ 45 | 76.78 | 82.11 | 79.72 | 72.06 | tia_loop |
+| tia_pm_cm | deg | ≥ 45 | 87.31 | 87.94 | 88.56 | 84.38 | tia_loop |
+| bias_start | us | ≤ 10 | 0.79 | 0.98 | 0.82 | 0.67 | startup |
+| tia_start | us | ≤ 10 | 8.13 | 14.70 | 16.45 | 3.03 | startup |
+| nf | dB | ≤ 15 (stretch) | 22.40 | 19.12 | 14.86 | 22.84 | nf (estimate) |
+| lo_if | dB | ≥ 35 (stretch) | 46.94 worst of 10 |  |  |  | loif |
+
+The goal cg_spread_db (highest less lowest conversion gain) is 0.62 dB against at most 3 dB. The idd row runs each process at 1.8 V and 27 C. tia_start is the project's own row for the IF amplifier's power-up from 0 V on every node. Rows model_cg and seq_* have no bench yet.
+
+Three rows are not met and stand in `signoff/pending` with their reasons: testmode at ss_cold and ff_cold, tia_start at ss_hot and ss_cold, and the stretch row nf at every corner but ss_cold. The nf figure is an estimate from .noise with the quad parked, because ngspice has no periodic noise analysis.
+
+The cg bench also prints the parked 40 MHz gain and the RF-only loss (parked gain less 3.92 dB less cg): 17.31 and 0.87 dB at tt, 16.22 and 0.33 dB at ss_hot, 15.59 and −0.92 dB at ss_cold, 20.28 and 3.93 dB at ff_cold. Their spread is what the testmode row misses by (see the design notes).
 
 ## Commands
 
@@ -31,6 +49,8 @@ The tests, pytest on the measurement code and then the same sign-off:
 Both install the Python packages in `requirements.txt` (numpy, scipy, pytest) first. `.ci/run` also installs make and patch from Debian and runs `make test`.
 
 `signoff` is a tool this project needs and does not contain. It must be on PATH, with ngspice 45 and the sky130A kit under `$PDK_ROOT`. Only a run whose last line reads `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the last line reads `SIGNOFF OPEN`, which is not a sign-off.
+
+pytest passes with one listed miss (xfail): when a test-mode state change falls exactly on a measuring window's edge, the one time step that straddles it leaks into that window's amplitude (about 0.1%). The testmode bench therefore changes state 0.2 µs after each window ends.
 
 One bench at one corner, while designing:
 
@@ -53,4 +73,4 @@ The prediction's one constant k = 0.900 was fixed at tt as the conversion gain o
 
 ## CI time
 
-CI_TIME
+The last `bash .ci/run` in a fresh clone with an empty HOME took 101 s of wall time for `make test` on an 8-core machine. On a 2-core machine, expect about four times as long.
