@@ -11,6 +11,7 @@ vsup vsup 0 {vdd}
 rsup vsup vdd 0.1
 
 .param lo_emf=0.632 rf_freq=2.44g tm=0
+.csparam supply={vdd}
 
 * a_p, a_n, b_p, b_n, 10 us each, changing 0.2 us after each measuring window
 vrf rf_src 0 dc 0 sin(0 20m {rf_freq})
@@ -49,11 +50,24 @@ meas tran idd_a avg i(vsup) from=2u to=10u
 meas tran idd_b avg i(vsup) from=22u to=30u
 let idd_park_a_ma = -idd_a*1e3
 let idd_park_b_ma = -idd_b*1e3
+let park_high_drop = supply - gate_p_a
+if supply - gate_n_b > park_high_drop
+  let park_high_drop = supply - gate_n_b
+end
+let park_low = gate_n_a
+if gate_p_b > park_low
+  let park_low = gate_p_b
+end
+let idd_park_ma = idd_park_a_ma
+if idd_park_b_ma > idd_park_ma
+  let idd_park_ma = idd_park_b_ma
+end
 echo "gate_p_a_v = $&gate_p_a"
 echo "gate_n_a_v = $&gate_n_a"
 echo "gate_p_b_v = $&gate_p_b"
 echo "gate_n_b_v = $&gate_n_b"
-echo "idd_park_a_ma = $&idd_park_a_ma"
-echo "idd_park_b_ma = $&idd_park_b_ma"
+echo "park_high_drop_v = $&park_high_drop"
+echo "park_low_v = $&park_low"
+echo "idd_park_ma = $&idd_park_ma"
 .endc
 .end

@@ -51,8 +51,8 @@ its part is listed in ``signoff/pending``.
      - medium
      - The test pin, pulled low on chip, gates every test output. rst_n is pulled low on chip.
        Undefined states decode as idle.
-     - Pull-downs and test gating in rapmix_test (testmode bench); the sequencer and its
-       power-up case are not built yet (row seq_reset, pending)
+     - rapmix_test gates every park and mux output by test and pulls test and rst_n low. The
+       sequencer and its power-up case are not built yet (row seq_reset, pending)
    * - DR6
      - A planted fault of M2 at half width does not fail s11 (Rin only reaches about 70 Ω).
      - high
@@ -87,14 +87,16 @@ its part is listed in ``signoff/pending``.
      - high
      - The termination sits across the lo_p and lo_n pins, ahead of the coupling capacitors.
        Only the 20 kΩ bias resistors reach the gates.
-     - testmode bench, figures gate_p_a_v, gate_n_a_v, gate_p_b_v, gate_n_b_v,
-       idd_park_a_ma and idd_park_b_ma
+     - Project rows park_high, park_low and idd_park (testmode bench, both park states)
    * - R1
      - The IF amplifier can latch with its outputs low at power-up. Its input common mode
        comes only from its outputs through Rf, so with the outputs near 0 V the NMOS input pair
        is off and the second stage holds the outputs low. The startup row watched only the
        bias current.
      - high
-     - The startup bench starts every node of the mixer at 0 V and also measures the IF
-       amplifier's output common mode, which must settle within 20 mV of vcm_ref.
-     - Project row tia_start (startup bench, figure tia_settle_us)
+     - Two bleeders pull the amplifier's first stage down while the input pair is off, so the
+       output stage turns on. The startup bench starts every node of the mixer at 0 V and
+       measures the output common mode, which must settle within 20 mV of vcm_ref in 10 µs.
+     - Project row tia_start (startup bench, figure tia_settle_us). Met at tt and ff_cold.
+       Pending at ss_hot and ss_cold, where the time goes to charging the board's 100 nF DC
+       block at rf, not to a latch
