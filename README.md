@@ -27,10 +27,13 @@ Figures from the schematic with estimated wire loads and junction areas. The lay
 | tia_pm_cm | deg | ≥ 45 | 87.31 | 87.94 | 88.56 | 84.38 | tia_loop |
 | bias_start | us | ≤ 10 | 0.79 | 0.98 | 0.82 | 0.67 | startup |
 | tia_start | us | ≤ 10 | 8.13 | 14.70 | 16.45 | 3.03 | startup |
+| park_high | V | ≤ 0.1 | 0.01 | 0.00 | 0.00 | 0.02 | testmode |
+| park_low | V | ≤ 0.1 | 0.03 | 0.04 | 0.03 | 0.02 | testmode |
+| idd_park | mA | ≤ 8 | 3.45 | 3.35 | 2.22 | 4.04 | testmode |
 | nf | dB | ≤ 15 (stretch) | 22.40 | 19.12 | 14.86 | 22.84 | nf (estimate) |
 | lo_if | dB | ≥ 35 (stretch) | 46.94 worst of 10 |  |  |  | loif |
 
-The goal cg_spread_db (highest less lowest conversion gain) is 0.62 dB against at most 3 dB. The idd row runs each process at 1.8 V and 27 C. tia_start is the project's own row for the IF amplifier's power-up from 0 V on every node. Rows model_cg and seq_* have no bench yet.
+The goal cg_spread_db (highest less lowest conversion gain) is 0.62 dB against at most 3 dB. The idd row runs each process at 1.8 V and 27 C. The project's own rows are tia_start, the IF amplifier's power-up from 0 V on every node, and park_high, park_low and idd_park, the quad gate levels and the supply current in the park states. Rows model_cg and seq_* have no bench yet.
 
 Three rows are not met and stand in `signoff/pending` with their reasons: testmode at ss_cold and ff_cold, tia_start at ss_hot and ss_cold, and the stretch row nf at every corner but ss_cold. The nf figure is an estimate from .noise with the quad parked, because ngspice has no periodic noise analysis.
 
@@ -73,4 +76,4 @@ The prediction's one constant k = 0.900 was fixed at tt as the conversion gain o
 
 ## CI time
 
-The last `bash .ci/run` in a fresh clone with an empty HOME took 101 s of wall time for `make test` on an 8-core machine. On a 2-core machine, expect about four times as long.
+The last `bash .ci/run` in a fresh clone with an empty HOME took 95 s of wall time for `make test` on an 8-core machine. On a 2-core machine, expect about four times as long.
