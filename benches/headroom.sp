@@ -36,7 +36,7 @@ let idd_ma = -1e3*i(vsup)
 echo "idd_ma = $&idd_ma"
 
 * vds less vdsat, nmos
-foreach dev xmicro.xm1 xmicro.xm2 xmicro.xm3 xtia.xminput_p xtia.xmtail1 xtia.xmsink_p1 xtia.xmcmsense xtia.xmcmtail1
+foreach dev xmicro.xm1 xmicro.xm2 xmicro.xm3 xtia.xminput_p xtia.xmtail1 xtia.xmsink_p1 xtia.xmcmsense xtia.xmcmtail1 xbias.xos
   let margin = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
   let current = 1e3*@m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[id]
   echo "margin $dev = $&margin V at $&current mA"

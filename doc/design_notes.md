@@ -26,6 +26,7 @@ The table comes from the headroom bench (`signoff sim signoff/rapmix.toml headro
 | IF amplifier output sink | 1.165 | 0.923 | 1.010 | 1.409 |
 | CMFB pair | 0.496 | 0.630 | 0.337 | 0.390 |
 | CMFB tail | 0.298 | 0.094 | 0.159 | 0.510 |
+| Bias ib_tia sink | 0.587 at 48 µA | 0.497 at 50 µA | 0.339 at 35 µA | 0.719 at 43 µA |
 
 Every device on the signal path is saturated at every corner, but the slow-cold corner misses the architecture's headroom targets: the input node sits at 0.78 V against 0.72 V, vb_cg at 1.59 V against 1.45 V, and vlo_cm is held at the supply, so M1 keeps only 25 mV above saturation and the input stage falls to 0.50 mA. The conversion gain still holds there (12.5 dB) because Rf·gm tracks, but the case is listed in `signoff/pending` until the corners are closed.
 
