@@ -48,26 +48,16 @@ meas tran gate_p_b avg v(xdut.gate_p) from=22u to=30u
 meas tran gate_n_b avg v(xdut.gate_n) from=22u to=30u
 meas tran idd_a avg i(vsup) from=2u to=10u
 meas tran idd_b avg i(vsup) from=22u to=30u
+* each park state printed under one name, so every value is judged
 let idd_park_a_ma = -idd_a*1e3
 let idd_park_b_ma = -idd_b*1e3
-let park_high_drop = supply - gate_p_a
-if supply - gate_n_b > park_high_drop
-  let park_high_drop = supply - gate_n_b
-end
-let park_low = gate_n_a
-if gate_p_b > park_low
-  let park_low = gate_p_b
-end
-let idd_park_ma = idd_park_a_ma
-if idd_park_b_ma > idd_park_ma
-  let idd_park_ma = idd_park_b_ma
-end
-echo "gate_p_a_v = $&gate_p_a"
-echo "gate_n_a_v = $&gate_n_a"
-echo "gate_p_b_v = $&gate_p_b"
-echo "gate_n_b_v = $&gate_n_b"
-echo "park_high_drop_v = $&park_high_drop"
-echo "park_low_v = $&park_low"
-echo "idd_park_ma = $&idd_park_ma"
+let drop_a = supply - gate_p_a
+let drop_b = supply - gate_n_b
+echo "park_high_drop_v = $&drop_a"
+echo "park_high_drop_v = $&drop_b"
+echo "park_low_v = $&gate_n_a"
+echo "park_low_v = $&gate_p_b"
+echo "idd_park_ma = $&idd_park_a_ma"
+echo "idd_park_ma = $&idd_park_b_ma"
 .endc
 .end
