@@ -1,9 +1,12 @@
 PYTHON ?= python3
 CORNER ?= tt
+JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := cg s11 iip3 idd tia_loop startup testmode nf loif
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/rapmix_*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps test pytest signoff lock $(addprefix sim-,$(BENCHES))
+.PHONY: all deps test pytest signoff lock layout crossings headroom plot $(addprefix sim-,$(BENCHES))
 
 all: signoff
 
@@ -13,7 +16,14 @@ deps:
 pytest: deps
 	$(PYTHON) -m pytest -q
 
-signoff: deps
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1 || { tail -n 20 $*.log; exit 1; }
+	test -s $@
+
+signoff: deps layout
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
 test: pytest signoff
@@ -21,5 +31,18 @@ test: pytest signoff
 lock:
 	signoff lock
 
-$(addprefix sim-,$(BENCHES)): sim-%: deps
+$(addprefix sim-,$(BENCHES)): sim-%: deps layout
 	signoff sim signoff/rapmix.toml $* --corner $(CORNER)
+
+crossings: deps layout
+	mkdir -p build/crossings
+	signoff sim benches/crossings.toml s11 cg tia_loop startup testmode -j $(JOBS) --samples 0 --corner ss_cold,ff_hot_low,ss_passive_low,ff_passive_high --out build/crossings/blocks > build/crossings/blocks.txt 2>&1 || { cat build/crossings/blocks.txt; exit 1; }
+	cat build/crossings/blocks.txt
+	signoff sim benches/crossings.toml testmode -j $(JOBS) --samples 0 --corner tt_low,tt_high --out build/crossings/supply > build/crossings/supply.txt 2>&1 || { cat build/crossings/supply.txt; exit 1; }
+	cat build/crossings/supply.txt
+
+headroom: deps
+	signoff sim benches/design.toml headroom --schematic -j $(JOBS) --corner tt,ss_hot,ss_cold,ff_cold --out build/headroom
+
+plot: layout
+	klayout -zz -r doc/plot_layout.py

@@ -2,6 +2,8 @@ rapmix conversion gain, lo 2.40 ghz, rf 2.44 ghz at -30 dbm, and the parked 40 m
 .include ../cells/rapmix_micro.spice
 .include ../cells/rapmix_quad.spice
 .include ../cells/rapmix_tia.spice
+.include ../cells/rapmix_bias_core.spice
+.include ../cells/rapmix_bias_ref.spice
 .include ../cells/rapmix_bias.spice
 .include ../cells/rapmix_test.spice
 .include ../cells/rapmix_top.spice

@@ -2,6 +2,8 @@ rapmix two-tone iip3, -30 dbm tones at 2.440 and 2.450 ghz, lo 2.40 ghz
 .include ../cells/rapmix_micro.spice
 .include ../cells/rapmix_quad.spice
 .include ../cells/rapmix_tia.spice
+.include ../cells/rapmix_bias_core.spice
+.include ../cells/rapmix_bias_ref.spice
 .include ../cells/rapmix_bias.spice
 .include ../cells/rapmix_test.spice
 .include ../cells/rapmix_top.spice

@@ -7,8 +7,10 @@ cpadlp lo_p 0 100f
 cpadln lo_n 0 100f
 
 * rf, 50 ohm source, board dc block, pad
+* 100 nF passes the tester's 1 mhz tone, the application couples with 100 pF
+.param cblock=100n
 rrf rf_src port 50
-cblk port rf 100n
+cblk port rf {cblock}
 cpadrf rf 0 100f
 
 * control pins through 1 kohm, 1 ns edges

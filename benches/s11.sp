@@ -2,6 +2,8 @@ rapmix rf input match, 0.4 to 2.5 ghz, lo at rest
 .include ../cells/rapmix_micro.spice
 .include ../cells/rapmix_quad.spice
 .include ../cells/rapmix_tia.spice
+.include ../cells/rapmix_bias_core.spice
+.include ../cells/rapmix_bias_ref.spice
 .include ../cells/rapmix_bias.spice
 .include ../cells/rapmix_test.spice
 .include ../cells/rapmix_top.spice

@@ -2,6 +2,8 @@ rapmix power-up from the zero-current state, bias start and if amplifier common 
 .include ../cells/rapmix_micro.spice
 .include ../cells/rapmix_quad.spice
 .include ../cells/rapmix_tia.spice
+.include ../cells/rapmix_bias_core.spice
+.include ../cells/rapmix_bias_ref.spice
 .include ../cells/rapmix_bias.spice
 .include ../cells/rapmix_test.spice
 .include ../cells/rapmix_top.spice
@@ -26,13 +28,23 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(xdut.xbias.core_source) v(if_p) v(if_n) v(xdut.vcm_ref)
+save v(xdut.xbias.xcore.core_source) v(if_p) v(if_n) v(xdut.vcm_ref)
 
-* every node starts at 0 V
+* application coupling, every node from 0 V
+alterparam cblock=100p
+reset
 tran 2n 20u 0 5n uic
-let i_core = v(xdut.xbias.core_source)
+let i_core = v(xdut.xbias.xcore.core_source)
 let vcm_if = (v(if_p)+v(if_n))/2
 let vcm_ref = v(xdut.vcm_ref)
 wrdata startup.txt i_core vcm_if vcm_ref
+
+* tester coupling, for the tester's wait
+alterparam cblock=100n
+reset
+tran 4n 40u 0 10n uic
+let vcm_if = (v(if_p)+v(if_n))/2
+let vcm_ref = v(xdut.vcm_ref)
+wrdata startup_tester.txt vcm_if vcm_ref
 .endc
 .end

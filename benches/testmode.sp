@@ -2,6 +2,8 @@ rapmix test-mode prediction, 1 mhz tone in both park states, against the rf conv
 .include ../cells/rapmix_micro.spice
 .include ../cells/rapmix_quad.spice
 .include ../cells/rapmix_tia.spice
+.include ../cells/rapmix_bias_core.spice
+.include ../cells/rapmix_bias_ref.spice
 .include ../cells/rapmix_bias.spice
 .include ../cells/rapmix_test.spice
 .include ../cells/rapmix_top.spice
@@ -11,7 +13,6 @@ vsup vsup 0 {vdd}
 rsup vsup vdd 0.1
 
 .param lo_emf=0.632 rf_freq=2.44g tm=0
-.csparam supply={vdd}
 
 * a_p, a_n, b_p, b_n, 10 us each, changing 0.2 us after each measuring window
 vrf rf_src 0 dc 0 sin(0 20m {rf_freq})
@@ -37,7 +38,7 @@ alterparam lo_emf=0
 alterparam rf_freq=1e6
 alterparam tm=1
 reset
-save v(rf) v(sense) v(xdut.gate_p) v(xdut.gate_n) i(vsup)
+save v(rf) v(sense) v(xdut.gate_p) v(xdut.gate_n) v(xdut.vpark) i(vsup)
 tran 5n 40.2u 0 5n
 wrdata tm.txt v(rf) v(sense)
 
@@ -46,18 +47,21 @@ meas tran gate_p_a avg v(xdut.gate_p) from=2u to=10u
 meas tran gate_n_a avg v(xdut.gate_n) from=2u to=10u
 meas tran gate_p_b avg v(xdut.gate_p) from=22u to=30u
 meas tran gate_n_b avg v(xdut.gate_n) from=22u to=30u
+meas tran vpark_a avg v(xdut.vpark) from=2u to=10u
+meas tran vpark_b avg v(xdut.vpark) from=22u to=30u
 meas tran idd_a avg i(vsup) from=2u to=10u
 meas tran idd_b avg i(vsup) from=22u to=30u
 * each park state printed under one name, so every value is judged
 let idd_park_a_ma = -idd_a*1e3
 let idd_park_b_ma = -idd_b*1e3
-let drop_a = supply - gate_p_a
-let drop_b = supply - gate_n_b
+let drop_a = vpark_a - gate_p_a
+let drop_b = vpark_b - gate_n_b
 echo "park_high_drop_v = $&drop_a"
 echo "park_high_drop_v = $&drop_b"
 echo "park_low_v = $&gate_n_a"
 echo "park_low_v = $&gate_p_b"
 echo "idd_park_ma = $&idd_park_a_ma"
 echo "idd_park_ma = $&idd_park_b_ma"
+echo "vpark_v = $&vpark_a"
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt rapmix_test test rst_n test_en park_sel mux1 mux0 gate_p gate_n if_p if_n ib_copy sense vdd vss
+.subckt rapmix_test test rst_n test_en park_sel mux1 mux0 vpark gate_p gate_n if_p if_n ib_copy sense vdd vss
 
 * weak pull-downs, about 3 uA at 1.8 V
 xpdt test vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -17,11 +17,11 @@ xpa2 park_a_b park_a vdd vss rapmix_test_inv
 xpb1 en park_sel park_b_b vdd vss rapmix_test_nand2
 xpb2 park_b_b park_b vdd vss rapmix_test_inv
 
-* park switches, a: gate_p high, gate_n low; b: the reverse
+* park switches, a: gate_p to vpark, gate_n to vss; b: the reverse
 * 1 kohm or less against the 20 kohm gate bias
-xsap gate_p park_a_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsap gate_p park_a_b vpark vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsan gate_n park_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsbp gate_n park_b_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsbp gate_n park_b_b vpark vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsbn gate_p park_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * mux decode, 01 if_p, 10 if_n, 11 ib_copy

@@ -100,3 +100,87 @@ its part is listed in ``signoff/pending``.
      - Project row tia_start (startup bench, figure tia_settle_us). Met at tt and ff_cold.
        Pending at ss_hot and ss_cold, where the time goes to charging the board's 100 nF DC
        block at rf, not to a latch
+
+The plan was revised for the corners, the mismatch rows and the drawn core, and read again
+against the specification. Cases DR12 to DR17 come from that reading, and DR18 to DR21 from
+one more reviewer who read only the specification and the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR12
+     - testmode at ss_cold (−1.80 dB) and ff_cold (+3.06 dB). Parking at the supply moves the
+       quad common source away from its level under the LO, and M1's short channel turns that
+       into gain, about 11 dB per volt of park level.
+     - high
+     - The on gate parks at vpark from the bias cell and the off gate at vss. vpark comes from a
+       replica of the on switch at the full branch current, clipped at the supply. The quad
+       switches are twice as wide (80 µm) and M1 is 200/0.25 µm, so the clipped corners move
+       less. k fixed again at tt.
+     - Row testmode at every corner; project row testmode_mismatch
+   * - DR13
+     - The vb_cg loop gave 79% of the parked output noise power at 40 MHz at tt, through M1's
+       gate, which only 4 pF held.
+     - medium
+     - A 40 kΩ res_high_po and 6 pF MIM low-pass between the loop and M1's gate, with the M1
+       replica ahead of it.
+     - nf bench; the largest noise contributors at tt in the design notes; rows bias_start
+       and tia_start
+   * - DR14
+     - tia_start at ss_hot (14.7 µs) and ss_cold (16.4 µs). The input stage charges the board's
+       100 nF DC block at rf before the IF common mode can settle.
+     - medium
+     - The startup bench judges the application's 100 pF coupling and prints the settling time
+       with the tester's 100 nF as a figure for the tester procedure.
+     - Row tia_start; figure tia_settle_tester_us of the startup bench
+   * - DR15
+     - No row judged the test-mode prediction or the conversion gain part by part, although
+       the prediction takes no per-part trim.
+     - medium
+     - Project rows with ten fixed-seed mismatch samples, every sample judged against the
+       specification's limits.
+     - Project rows testmode_mismatch and cg_mismatch
+   * - DR16
+     - The fixed well-junction capacitors inside rapmix_micro and rapmix_quad are ideal
+       elements, which LVS refuses.
+     - medium
+     - The estimates moved to rapmix_top's wire-load list.
+     - lvs of the drawn blocks
+   * - DR17
+     - M3 carries 10 to 15% more than M2 because its drain sits higher on a 0.15 µm channel,
+       so the two phases are unequal.
+     - low
+     - Kept, with the effect measured and listed. A longer M2 and M3 would lower gm2 and the
+       input match.
+     - Headroom bench (make headroom) at every corner; pending item m3_current
+   * - DR18
+     - vpark as vlo_cm plus the LO's full peak clips at tt and overshoots the matching level,
+       and tt at 1.62 or 1.98 V moves the error by about ±1 dB with no row to see it.
+     - high
+     - vpark from a replica of the on switch, offset set by a sweep that centres the error
+       over the corners. tt at 1.62 and 1.98 V added to the crossings.
+     - Row testmode; crossings table in the design notes
+   * - DR19
+     - park_high judged the on gate's drop below vdd, which fails by design once vpark sits
+       below the supply.
+     - medium
+     - park_high judges the on gate against vpark, with the same 0.1 V limit.
+     - Project row park_high
+   * - DR20
+     - Magic extracts the isolated wells as area capacitance only, about a third of the kit's
+       diode model, so S11 would read about 0.5 dB too good.
+     - medium
+     - rapmix_top keeps, for each drawn well, the diode model's value less Magic's term.
+     - Rows s11 and cg on the extracted core
+   * - DR21
+     - The mismatch rows at tt and ss_cold never sample the vpark generator, which is clipped
+       there. The 20 µs startup record is too short for the 100 nF tester figure.
+     - low
+     - The mismatch rows also run at ff_cold. The tester-coupling run records 40 µs.
+     - Project rows testmode_mismatch and cg_mismatch; startup bench

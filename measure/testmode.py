@@ -6,8 +6,9 @@ from measure import cg
 from measure.common import MeasureError, db20, folder, load, parser, run
 
 # tester scale k, one value for all corners
-# set once at tt as cg over the unscaled prediction: the testmode bench read pred_err_db = 0.917 with k = 1
-SCALE = 0.900
+# set once at tt as cg over the prediction without k: with k = 0.948 the testmode bench read
+# pred_err_db = 0.204 at tt on the extracted core, so k = 0.948 * 10**(-0.204/20)
+SCALE = 0.926
 
 FREQUENCY = 1e6
 WINDOWS = ((2e-6, 10e-6), (12e-6, 20e-6), (22e-6, 30e-6), (32e-6, 40e-6))
@@ -43,6 +44,7 @@ def measure(directory, frequency=FREQUENCY, windows=WINDOWS):
     gain = cg.gain(directory / "cg.txt")
 
     figures = {f"{state}_mv": 1e3 * amplitude for state, amplitude in zip(STATES, amplitudes)}
+    figures["cg_db"] = db20(gain)
     figures["pred_db"] = db20(predicted)
     figures["pred_err_db"] = db20(predicted / gain, "predicted over measured gain")
     return figures

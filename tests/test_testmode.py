@@ -40,12 +40,13 @@ def test_known_prediction(tmp_path, capsys):
     scale_db = 20 * math.log10(testmode.SCALE)
     for state, amplitude in AMPLITUDES.items():
         assert result[f"{state}_mv"] == pytest.approx(1e3 * amplitude, abs=0.01)
+    assert result["cg_db"] == pytest.approx(7.0050, abs=0.01)
     assert result["pred_db"] == pytest.approx(7.8990 + scale_db, abs=0.01)
     assert result["pred_err_db"] == pytest.approx(0.8940 + scale_db, abs=0.01)
 
 
 def test_scale_is_fixed():
-    assert testmode.SCALE == pytest.approx(0.900, abs=1e-9)
+    assert testmode.SCALE == pytest.approx(0.926, abs=1e-9)
 
 
 @pytest.mark.xfail(
