@@ -129,7 +129,7 @@ In the startup bench the IF common mode took 8 µs at tt and 16 µs at ss_cold t
 With the quad parked, the on switch carries the whole branch current and its gate sat at the supply instead of vlo_cm. The quad common source moved (down at ss_cold, where M1 left saturation, up by about 0.5 V at ff_cold, where the short-channel output conductance of M1 and M3 raised the current), so the 1 MHz parked gain moved against the mixing gain, and the test-mode prediction missed at ss_cold (−1.80 dB) and ff_cold (+3.06 dB). The on gate now parks at vpark, generated in the bias cell by a replica of the on switch at the full branch current, and the off gate at vss. Where vpark clips at the supply (both slow corners), M1 at 200/0.25 µm and the quad switches at 80 µm keep the parked gain from following the stack. The errors are now within ±0.7 dB at every corner on the extracted core (Park states, above).
 
 ### vb_cg loop noise through M1's gate
-The loop that drives vb_cg gave 79% of the parked output noise power at 40 MHz at tt, because M1's gate, with only 4 pF on it, passed the loop amplifier's noise straight to the input stage. A 40 kΩ res_high_po and a 6 pF MIM now sit between the loop and M1's gate (a 0.7 MHz pole), with the M1 replica ahead of the filter so that the loop still sets the level. The loop and filter now give 0.3% of that noise, and bias_start and tia_start still hold.
+The loop that drives vb_cg gave 79% of the parked output noise power at 40 MHz at tt, because M1's gate, with only 4 pF on it, passed the loop amplifier's noise straight to the input stage. A 40 kΩ res_high_po and a 6 pF MIM now sit between the loop and M1's gate (a 0.7 MHz pole), with the M1 replica ahead of the filter so that the loop still sets the level. The loop and filter now give 0.3% of that noise. The 6 pF at M1's gate is 11 Ω at 2.4 GHz, so the gate stays an RF ground (cg and s11 hold at every corner), and bias_start and tia_start still hold.
 
 ### Termination resistor refused by Magic's rules
 The quad's 100 Ω termination was 5.73 × 0.5 µm. The kit's generator draws such a resistor with a 0.34 µm body, which Magic's full rules check against the 0.35 µm poly width limit (P+poly.1a). The KLayout deck passed it. The resistor is now 0.52 µm long (101 Ω).
