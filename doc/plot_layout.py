@@ -9,7 +9,6 @@ WIDTH_PX = 1200
 
 
 def main():
-    root = os.environ.get("RAPMIX_ROOT", ".")
     layers = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 
     # the blocks side by side in one layout, in a row along x
@@ -18,7 +17,7 @@ def main():
     top = layout.create_cell("rapmix_core")
     x = 0.0
     for block in BLOCKS:
-        path = os.path.join(root, "build", "layout", block + ".gds")
+        path = os.path.join("build", "layout", block + ".gds")
         if not os.path.isfile(path):
             raise SystemExit(f"plot_layout: {path} is missing, run make layout first")
         source = pya.Layout()
@@ -42,7 +41,7 @@ def main():
     view.set_config("grid-visible", "false")
     view.zoom_fit()
     height = int(WIDTH_PX * top.dbbox().height() / top.dbbox().width()) + 40
-    out = os.path.join(root, "doc", "layout.png")
+    out = os.path.join("doc", "layout.png")
     view.save_image(out, WIDTH_PX, max(height, 200))
     print(f"plot_layout: wrote {out}")
 
