@@ -95,4 +95,4 @@ The prediction's one constant k = 0.926 was fixed at tt on the extracted core as
 
 ## CI time
 
-The last `bash .ci/run` in a fresh clone with an empty HOME took 554 s of wall time for `make test` on an 8-core machine. On a 2-core machine, expect about four times as long.
+The last `bash .ci/run` in a fresh clone with an empty HOME took 789 s of wall time for `make test` on an 8-core machine (554 s in the run before, on the same revision of the circuits). On a 2-core machine, expect about four times as long.
