@@ -5,8 +5,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := cg s11 iip3 idd tia_loop startup testmode nf loif
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/rapmix_*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+COSIM := build/cosim/rapmix_seq_cosim.so
 
-.PHONY: all deps test pytest signoff lock layout crossings headroom plot $(addprefix sim-,$(BENCHES))
+.PHONY: all deps test pytest signoff lock layout cosim crossings headroom plot $(addprefix sim-,$(BENCHES))
 
 all: signoff
 
@@ -23,7 +24,15 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1 || { tail -n 20 $*.log; exit 1; }
 	test -s $@
 
-signoff: deps layout
+cosim: $(COSIM)
+
+# vlnggen ends with status 0 even when verilator or g++ fails, so the library is checked
+$(COSIM): rtl/rapmix_seq.sv tb/rapmix_seq_cosim.v
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module rapmix_seq_cosim ../../rtl/rapmix_seq.sv ../../tb/rapmix_seq_cosim.v > vlnggen.log 2>&1 || { tail -n 20 vlnggen.log; exit 1; }
+	test -s $@ || { tail -n 20 build/cosim/vlnggen.log; exit 1; }
+
+signoff: deps layout cosim
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
 test: pytest signoff
@@ -31,10 +40,10 @@ test: pytest signoff
 lock:
 	signoff lock
 
-$(addprefix sim-,$(BENCHES)): sim-%: deps layout
+$(addprefix sim-,$(BENCHES)): sim-%: deps layout cosim
 	signoff sim signoff/rapmix.toml $* --corner $(CORNER)
 
-crossings: deps layout
+crossings: deps layout cosim
 	mkdir -p build/crossings
 	signoff sim benches/crossings.toml s11 cg tia_loop startup testmode -j $(JOBS) --samples 0 --corner ss_cold,ff_hot_low,ss_passive_low,ff_passive_high --out build/crossings/blocks > build/crossings/blocks.txt 2>&1 || { cat build/crossings/blocks.txt; exit 1; }
 	cat build/crossings/blocks.txt
@@ -45,4 +54,6 @@ headroom: deps
 	signoff sim benches/design.toml headroom --schematic -j $(JOBS) --corner tt,ss_hot,ss_cold,ff_cold --out build/headroom
 
 plot: layout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r doc/requirements.txt
 	klayout -zz -r doc/plot_layout.py
+	PYTHONPATH=. $(PYTHON) doc/plot_datasheet.py build/signoff/rapmix

@@ -14,14 +14,25 @@ rsup vsup vdd 0.1
 
 .param lo_emf=0.632 rf_freq=2.44g tm=0
 
-* a_p, a_n, b_p, b_n, 10 us each, changing 0.2 us after each measuring window
 vrf rf_src 0 dc 0 sin(0 20m {rf_freq})
+
+* tester pins, test and rst_n through the rig's 1 kohm, tck 10 mhz with 1 ns edges
 vtest test_src 0 pwl(0 0 1n {tm*vdd})
-vrst rst_src 0 0
-vten ten_src 0 pwl(0 0 1n {tm*vdd})
-vpsel psel_src 0 pwl(0 0 20.2u 0 20.201u {tm*vdd})
-vmux1 mux1_src 0 pwl(0 0 10.2u 0 10.201u {tm*vdd} 20.2u {tm*vdd} 20.201u 0 30.2u 0 30.201u {tm*vdd})
-vmux0 mux0_src 0 pwl(0 0 1n {tm*vdd} 10.2u {tm*vdd} 10.201u 0 20.2u 0 20.201u {tm*vdd} 30.2u {tm*vdd} 30.201u 0)
+vrst rst_src 0 pwl(0 0 0.3u 0 0.301u {tm*vdd})
+vtck tck_src 0 pulse(0 {tm*vdd} 50n 1n 1n 49n 100n)
+rtck tck_src tck 1k
+ctck tck 0 5f
+rdone done_src done 1k
+cdone done 0 10p
+
+* sequencer, verilator through d_cosim
+* input buffers of 0.2 ns and output stages with 0.3 ns edges behind the rig's 1 kohm
+.model seq_cosim d_cosim simulation="$ROOT/build/cosim/rapmix_seq_cosim.so"
+.model seq_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=0.2n fall_delay=0.2n
+.model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.3n t_fall=0.3n
+ain [test rst_n tck] [d_test d_rst_n d_tck] seq_in
+aseq [d_test d_rst_n d_tck] [d_done d_mux1 d_mux0 d_park_sel d_test_en] seq_cosim
+aout [d_done d_mux1 d_mux0 d_park_sel d_test_en] [done_src mux1_src mux0_src psel_src ten_src] seq_out
 
 .control
 set num_threads=1
@@ -38,19 +49,19 @@ alterparam lo_emf=0
 alterparam rf_freq=1e6
 alterparam tm=1
 reset
-save v(rf) v(sense) v(xdut.gate_p) v(xdut.gate_n) v(xdut.vpark) i(vsup)
-tran 5n 40.2u 0 5n
-wrdata tm.txt v(rf) v(sense)
+save v(rf) v(sense) v(test_en) v(park_sel) v(mux1) v(mux0) v(done) v(xdut.gate_p) v(xdut.gate_n) v(xdut.vpark) i(vsup)
+tran 5n 39u 0 5n
+wrdata tm.txt v(rf) v(sense) v(test_en) v(park_sel) v(mux1) v(mux0)
 
 * park levels and supply current, dr11
-meas tran gate_p_a avg v(xdut.gate_p) from=2u to=10u
-meas tran gate_n_a avg v(xdut.gate_n) from=2u to=10u
-meas tran gate_p_b avg v(xdut.gate_p) from=22u to=30u
-meas tran gate_n_b avg v(xdut.gate_n) from=22u to=30u
-meas tran vpark_a avg v(xdut.vpark) from=2u to=10u
-meas tran vpark_b avg v(xdut.vpark) from=22u to=30u
-meas tran idd_a avg i(vsup) from=2u to=10u
-meas tran idd_b avg i(vsup) from=22u to=30u
+meas tran gate_p_a avg v(xdut.gate_p) from=15u to=25u
+meas tran gate_n_a avg v(xdut.gate_n) from=15u to=25u
+meas tran gate_p_b avg v(xdut.gate_p) from=28u to=38u
+meas tran gate_n_b avg v(xdut.gate_n) from=28u to=38u
+meas tran vpark_a avg v(xdut.vpark) from=15u to=25u
+meas tran vpark_b avg v(xdut.vpark) from=28u to=38u
+meas tran idd_a avg i(vsup) from=15u to=25u
+meas tran idd_b avg i(vsup) from=28u to=38u
 * each park state printed under one name, so every value is judged
 let idd_park_a_ma = -idd_a*1e3
 let idd_park_b_ma = -idd_b*1e3
@@ -63,5 +74,7 @@ echo "park_low_v = $&gate_p_b"
 echo "idd_park_ma = $&idd_park_a_ma"
 echo "idd_park_ma = $&idd_park_b_ma"
 echo "vpark_v = $&vpark_a"
+meas tran done_v avg v(done) from=38.8u to=39u
+echo "done_v = $&done_v"
 .endc
 .end

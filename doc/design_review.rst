@@ -51,8 +51,10 @@ its part is listed in ``signoff/pending``.
      - medium
      - The test pin, pulled low on chip, gates every test output. rst_n is pulled low on chip.
        Undefined states decode as idle.
-     - rapmix_test gates every park and mux output by test and pulls test and rst_n low. The
-       sequencer and its power-up case are not built yet (row seq_reset, pending)
+     - rapmix_test gates every park and mux output by test and pulls test and rst_n low.
+       rapmix_seq gates its outputs by test and decodes code 7 as idle. Row seq_reset (Icarus
+       power-up case without reset, test low, which must read test_en low) and row seq_bench
+       (Verilator bench from a random initial state that wakes in code 7)
    * - DR6
      - A planted fault of M2 at half width does not fail s11 (Rin only reaches about 70 Ω).
      - high
@@ -138,7 +140,8 @@ one more reviewer who read only the specification and the revised plan.
      - medium
      - The startup bench judges the application's 100 pF coupling and prints the settling time
        with the tester's 100 nF as a figure for the tester procedure.
-     - Row tia_start; figure tia_settle_tester_us of the startup bench
+     - Row tia_start; figure tia_settle_tester_us of the startup bench (17.3 µs at worst), and
+       the 50 µs power-up wait of the tester procedure
    * - DR15
      - No row judged the test-mode prediction or the conversion gain part by part, although
        the prediction takes no per-part trim.

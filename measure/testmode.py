@@ -11,8 +11,16 @@ from measure.common import MeasureError, db20, folder, load, parser, run
 SCALE = 0.926
 
 FREQUENCY = 1e6
-WINDOWS = ((2e-6, 10e-6), (12e-6, 20e-6), (22e-6, 30e-6), (32e-6, 40e-6))
 STATES = ("a_p", "a_n", "b_p", "b_n")
+
+# rapmix_seq leaves reset at 0.3 us and changes step on every 64th tck edge (10 mhz, first edge 0.35 us),
+# so steps 2 to 5 start at 13.05, 19.45, 25.85 and 32.25 us; each window is 4 whole tone cycles
+# from 2.2 us into its step to 0.2 us before the next change
+WINDOWS = ((15.25e-6, 19.25e-6), (21.65e-6, 25.65e-6), (28.05e-6, 32.05e-6), (34.45e-6, 38.45e-6))
+
+# test_en, park_sel, mux1, mux0 in each state
+CONTROLS = ("v(test_en)", "v(park_sel)", "v(mux1)", "v(mux0)")
+CODES = {"a_p": (1, 0, 0, 1), "a_n": (1, 0, 1, 0), "b_p": (1, 1, 0, 1), "b_n": (1, 1, 1, 0)}
 
 
 def predict(amplitudes, rf_amplitude):
@@ -20,11 +28,34 @@ def predict(amplitudes, rf_amplitude):
     return SCALE * (2 / np.pi) * ((a_p - a_n) - (b_p - b_n)) / (2 * rf_amplitude)
 
 
+def check_controls(table, windows):
+    levels = [table.real(name) for name in CONTROLS]
+    high = max(level.max() for level in levels)
+    if high <= 0:
+        raise MeasureError(f"{table.path}: the sequencer's controls never leave 0 V")
+
+    time = table.axis
+    for state, (start, stop) in zip(STATES, windows):
+        inside = (time >= start) & (time <= stop)
+        if not inside.any():
+            raise MeasureError(f"{table.path}: window {start:g} to {stop:g} s is not covered by the record")
+        for name, level, expected in zip(CONTROLS, levels, CODES[state]):
+            window = level[inside]
+            steady = window.min() > 0.5 * high if expected else window.max() < 0.5 * high
+            if not steady:
+                raise MeasureError(
+                    f"{table.path}: {name} is not {'high' if expected else 'low'} throughout the {state} window "
+                    f"({start:g} to {stop:g} s, {window.min():.3g} to {window.max():.3g} V)"
+                )
+
+
 def measure(directory, frequency=FREQUENCY, windows=WINDOWS):
     path = directory / "tm.txt"
     table = load(path, "time")
     sense = table.real("v(sense)")
     rf = table.real("v(rf)")
+
+    check_controls(table, windows)
 
     # sense amplitude signed by its phase against the rf tone
     amplitudes = []

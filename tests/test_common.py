@@ -41,6 +41,16 @@ def write_gain(path, rf_amplitude, rf_frequency, if_amplitude, if_frequency, sto
     write(path, ["time", "v(rf)", "v(if_p)", "v(if_n)"], time, rf, 0.9 + half + leak, 0.9 - half + leak)
 
 
+# rapmix_seq's step starts after reset (us) and its test_en, park_sel, mux1, mux0 in each step
+SEQUENCE_STARTS = np.array([0.0, 6.65, 13.05, 19.45, 25.85, 32.25, 38.65]) * 1e-6
+SEQUENCE_CODES = [(0, 0, 0, 0), (0, 0, 1, 1), (1, 0, 0, 1), (1, 0, 1, 0), (1, 1, 0, 1), (1, 1, 1, 0), (0, 0, 0, 0)]
+
+
+def sequencer_controls(time, high=1.8, codes=SEQUENCE_CODES):
+    step = np.searchsorted(SEQUENCE_STARTS, time, "right") - 1
+    return [high * np.array([code[pin] for code in codes])[step] for pin in range(4)]
+
+
 def figures(text):
     return {name.strip(): float(value) for name, value in (line.split("=") for line in text.splitlines() if "=" in line)}
 

@@ -4,24 +4,25 @@ import numpy as np
 import pytest
 
 from measure import testmode
-from test_common import CASES, figures, grid, write, write_gain
+from test_common import CASES, SEQUENCE_CODES, SEQUENCE_STARTS, figures, grid, sequencer_controls, write, write_gain
 
 AMPLITUDES = {"a_p": 0.020, "a_n": -0.018, "b_p": -0.019, "b_n": 0.021}
 
 
-def write_tester(path, amplitudes, sense_sign=1, change=1e-6):
-    time = grid(40e-6, 10e-9)
+def write_tester(path, amplitudes, sense_sign=1, change=0.0, codes=SEQUENCE_CODES):
+    time = grid(39e-6, 10e-9)
     phase = 2 * math.pi * 1e6 * time + 0.4
     rf = 0.01 * np.sin(phase)
 
-    # a new state every 10 us after change, each with an offset and a quadrature part that must drop out
-    state = np.clip((time - change) // 10e-6, 0, 3).astype(int)
+    # each park state with an offset and a quadrature part that must drop out, moved by change against the controls
+    state = np.clip(np.searchsorted(SEQUENCE_STARTS, time - change, "right") - 3, 0, 3)
     signed = np.array(list(amplitudes.values()))[state]
     offset = np.array([0.90, 0.95, 0.85, 0.92])[state]
     quadrature = np.array([0.004, -0.003, 0.002, 0.005])[state]
     clock = 2e-3 * np.sin(2 * math.pi * 10e6 * time)
     sense = offset + sense_sign * signed * np.sin(phase) + quadrature * np.cos(phase) + clock
-    write(path, ["time", "v(rf)", "v(sense)"], time, rf, sense)
+    names = ["time", "v(rf)", "v(sense)", "v(test_en)", "v(park_sel)", "v(mux1)", "v(mux0)"]
+    write(path, names, time, rf, sense, *sequencer_controls(time, codes=codes))
 
 
 def run(folder, capsys):
@@ -54,7 +55,7 @@ def test_scale_is_fixed():
     reason="a state change on a window edge leaks in through the one step that straddles it (b_p off by 0.02 mV)",
 )
 def test_state_change_on_window_edge(tmp_path, capsys):
-    write_tester(tmp_path / "tm.txt", AMPLITUDES, change=0)
+    write_tester(tmp_path / "tm.txt", AMPLITUDES, change=-0.2e-6)
     write_gain(tmp_path / "cg.txt", 0.01, 2.44e9, 0.0224, 40e6)
     code, result, _ = run(tmp_path, capsys)
     assert code == 0
@@ -73,6 +74,15 @@ def test_wrong_sign_fails(tmp_path, capsys, amplitudes, sense_sign):
     code, result, error = run(tmp_path, capsys)
     assert code != 0 and not result
     assert "not positive" in error
+
+
+def test_skipped_park_state_b_fails(tmp_path, capsys):
+    codes = [code if index < 4 else (0, 0, 0, 0) for index, code in enumerate(SEQUENCE_CODES)]
+    write_tester(tmp_path / "tm.txt", AMPLITUDES, codes=codes)
+    write_gain(tmp_path / "cg.txt", 0.01, 2.44e9, 0.0224, 40e6)
+    code, result, error = run(tmp_path, capsys)
+    assert code != 0 and not result
+    assert "v(test_en) is not high throughout the b_p window" in error
 
 
 def test_missing_gain(tmp_path, capsys):

@@ -1,8 +1,12 @@
 import math
+import sys
 import numpy as np
 from pathlib import Path
 
 CASES = Path(__file__).resolve().parent
+sys.path[:0] = [str(CASES.parent), str(CASES.parents[1])]
+from test_common import sequencer_controls  # noqa: E402
+
 rng = np.random.default_rng(7)
 
 
@@ -71,14 +75,15 @@ save("s11_garbled", "s11.txt", text)
 # testmode, stopped at 35 us
 time = uneven(35e-6, 100e-9)
 rf = 0.01 * np.sin(2 * math.pi * 1e6 * time)
-sense = 0.9 + 0.02 * np.sin(2 * math.pi * 1e6 * time) * np.where((time // 10e-6) % 2 == 0, 1, -1)
-save("testmode_truncated", "tm.txt", lines(["time", "v(rf)", "v(sense)"], [time, rf, sense]))
+sense = 0.9 + 0.02 * np.sin(2 * math.pi * 1e6 * time) * np.where((time // 6.4e-6) % 2 == 0, 1, -1)
+tester = ["time", "v(rf)", "v(sense)", "v(test_en)", "v(park_sel)", "v(mux1)", "v(mux0)"]
+save("testmode_truncated", "tm.txt", lines(tester, [time, rf, sense, *sequencer_controls(time)]))
 
 # testmode, two runs appended
 time = uneven(40e-6, 200e-9)
 rf = 0.01 * np.sin(2 * math.pi * 1e6 * time)
 sense = 0.9 + 0.02 * np.sin(2 * math.pi * 1e6 * time)
-text = lines(["time", "v(rf)", "v(sense)"], [time, rf, sense])
+text = lines(tester, [time, rf, sense, *sequencer_controls(time)])
 save("testmode_garbled", "tm.txt", text + text[1:])
 
 # noise, swept only to 30 MHz

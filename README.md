@@ -9,8 +9,27 @@ Rapmix is a wideband, inductorless CMOS Gilbert micromixer downconverter for the
   rf ──► rapmix_micro ─out_p,out_n─► rapmix_quad ─x_p,x_n─► rapmix_tia ─► if_p, if_n
                                       ▲       ▲ gate_p, gate_n          │
   lo_p, lo_n ─────────────────────────┘       │                         ▼
-  test, test_en, park_sel, mux1, mux0 ──► rapmix_test ◄─────────────────┘ ──► sense
+  test ──────────────────────────────► rapmix_test ◄────────────────────┘ ──► sense
+  test, tck, rst_n ──► rapmix_seq ──► test_en, park_sel, mux1, mux0 ─┘  ──► done
 ```
+
+The IP is the analog core rapmix_top (cells/) and the test sequencer rapmix_seq (rtl/), a small synchronous state machine on the tester clock.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| rf | in | Single-ended RF, DC-coupled to the input node. The board supplies the DC block. |
+| lo_p, lo_n | in | Differential LO, 0 dBm from 50 Ω on each phase, terminated in 100 Ω across the pins and AC-coupled to the quad gates. |
+| if_p, if_n | out | Differential IF for 1 kΩ ‖ 1 pF. |
+| sense | analog | Test mux output, high impedance when the mux is off. |
+| test | in | Enables the test path and the sequencer. Pulled low on chip, so an open pin leaves the mixer running. |
+| tck | in | Tester clock, 50 MHz at most. |
+| rst_n | in | Sequencer reset, active low. Pulled low on chip. |
+| done | out | High when the test sequence has ended, gated by test. |
+| vdd, vss | supply | 1.62 to 1.98 V. |
+
+rapmix_seq drives the core's test_en, park_sel, mux1 and mux0 (mux[1:0]). The sequence and what the tester reads in each step are given in the Rapmix tester procedure.
 
 ## Results
 
@@ -34,8 +53,13 @@ Every row is judged with the drawn core extracted: rapmix_micro, rapmix_quad and
 | cg_mismatch | dB | ≥ 7 | 10.82 to 14.30 |  | 9.37 to 13.92 | 9.57 to 13.89 | testmode, 10 samples |
 | nf | dB | ≤ 15 (stretch) | 15.21 | 15.60 | 15.10 | 15.10 | nf (estimate) |
 | lo_if | dB | ≥ 35 (stretch) | 44.16 worst of 10 |  |  |  | loif |
+| seq_bench | failures | ≤ 0 | 0 |  |  |  | seq_sim, one logic corner |
+| seq_reset | unknown bits | ≤ 0 | 0 |  |  |  | seq_sim, one logic corner |
+| seq_route | violations | ≤ 0 | 0 |  |  |  | seq_flow |
+| seq_setup | ns | ≥ 0 | 5.14 |  |  |  | seq_flow, worst of ss_100C_1v60 and ff_n40C_1v95 |
+| seq_hold | ns | ≥ 0 | 0.26 |  |  |  | seq_flow, worst of ss_100C_1v60 and ff_n40C_1v95 |
 
-The goal cg_spread_db (highest less lowest conversion gain) is 0.94 dB against at most 3 dB. The idd row runs each process at 1.8 V and 27 C. The project's own rows are tia_start, the IF amplifier's power-up from 0 V on every node with the application's 100 pF RF coupling; park_high, park_low and idd_park, the quad gate levels against vpark and vss and the supply current in the park states; and testmode_mismatch and cg_mismatch, the test-mode prediction and the conversion gain of ten fixed-seed mismatch samples at tt, ss_cold and ff_cold, every sample judged. Rows model_cg and seq_* have no bench yet and stand in `signoff/pending`. The stretch row nf is missed by 0.1 to 0.6 dB. It is an estimate from .noise with the quad parked, because ngspice has no periodic noise analysis.
+The goal cg_spread_db (highest less lowest conversion gain) is 0.94 dB against at most 3 dB. The idd row runs each process at 1.8 V and 27 C. The project's own rows are tia_start, the IF amplifier's power-up from 0 V on every node with the application's 100 pF RF coupling; park_high, park_low and idd_park, the quad gate levels against vpark and vss and the supply current in the park states; and testmode_mismatch and cg_mismatch, the test-mode prediction and the conversion gain of ten fixed-seed mismatch samples at tt, ss_cold and ff_cold, every sample judged. Row model_cg has no bench yet and stands in `signoff/pending`. The stretch row nf is missed by 0.1 to 0.6 dB. It is an estimate from .noise with the quad parked, because ngspice has no periodic noise analysis.
 
 The startup bench also prints the IF settling time with the tester's 100 nF coupling, tia_settle_tester_us, which has no row: 8.8 µs at tt, 15.8 at ss_hot, 17.3 at ss_cold and 3.8 at ff_cold. The cg bench prints the parked 40 MHz gain and the RF-only loss (parked gain less 3.92 dB less cg): 17.38 and 0.65 dB at tt, 17.14 and 1.35 dB at ss_hot, 16.38 and 0.36 dB at ss_cold, 16.05 and −0.01 dB at ff_cold.
 
@@ -75,7 +99,10 @@ While designing:
 | `make layout` | the three layouts, into build/layout/ |
 | `make headroom` | operating points and margins at the four corners, on the schematic (the bench probes devices by name) |
 | `make crossings` | the shortest bench of each block at the crossings of the ranges, outside CI |
-| `make plot` | doc/layout.png from the built layouts, with KLayout |
+| `make cosim` | the sequencer compiled by Verilator for the testmode bench's d_cosim instance |
+| `signoff sim signoff/rapmix.toml seq_sim` | the sequencer's bench and reset test, printing failures and unknown_outputs |
+| `signoff sim signoff/rapmix.toml seq_flow` | the sequencer through the OpenROAD flow, printing route_violations and the worst slacks |
+| `make plot` | doc/layout.png from the built layouts with KLayout, and the datasheet's S11 and test-mode plots from the last `make signoff` |
 
 ## Layout of the repository
 
@@ -87,7 +114,10 @@ While designing:
 | measure/ | Python measurements on numpy and scipy, run as the benches' post scripts |
 | signoff/ | Copy of the locked limits, the configurations and the pending list |
 | tests/ | pytest; cases/ for the project's own inputs, faults/ for planted bugs |
-| doc/ | Design review, design notes, the layout plot and its script |
+| rtl/ | The test sequencer rapmix_seq in SystemVerilog |
+| tb/ | The sequencer's Verilator bench, its Icarus reset test, the command bench that runs both, and the wrapper that the testmode bench co-simulates |
+| flow/ | The sequencer's OpenROAD flow configuration, constraints and the command bench that runs it |
+| doc/ | Datasheet, tester procedure, design review, design notes, plots and their scripts |
 
 ## Test-mode scale factor
 

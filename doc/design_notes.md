@@ -93,20 +93,46 @@ The nf bench with the quad parked, at tt on the schematic, with each generator's
 
 The filter between the vb_cg loop and M1's gate took the loop from 79% of the parked output noise to under 1%. The stretch row nf (at most 15 dB) then reads 15.0 dB at tt on the schematic, and 15.10 to 15.60 dB over the corners with the core extracted (`make signoff`). M3's drain noise current passes through the parked switch into the IF amplifier without any division.
 
+## Sequencer bench
+
+The sequencer bench (tb/rapmix_seq_tb.sv) runs in Verilator around a behavioural model of rapmix_test. The model decodes the park states and the mux as the cell does and gives the bias copy, A_p, A_n, B_p and B_n each a distinct reading at sense. At every tester clock the bench compares the reading, the park state, done and the four outputs with a reference that counts clocks since the state was last cleared, and it checks that no two park states or mux paths are on together. A second check follows the readings at sense and requires each step to follow the one before and to last 64 clocks. The stimulus runs four whole sequences, drops test at done and in A_n, asserts reset with test low, in B_p and at done, and forces the undefined code 7 in A_p. Each drop and reset is checked 1 ns later, so outputs that wait for a clock are caught. The bench runs once from zeroed registers and once from Verilator's random initial state with seed 5, which wakes the state register in code 7.
+
+The Icarus reset test (tb/rapmix_seq_reset_tb.sv) gives each case its own sequencer, so every case starts from unknown registers. It counts unknown output bits after reset with test low and with test high, and unknown or high output bits at power-up without reset, with test low and tck idle low, idle high or running. It also forces every state code at power-up with tck idle. Icarus takes a case default on an unknown state, so the test also counts unknown bits in the state and counter registers after reset. The command bench seq_sim (tb/seq_sim.py) builds and runs both, bounded by cycle counts, and prints failures and unknown_outputs. The planted fault tests/faults/seq_skip_b.patch sends A_n straight to done, and the bench then counts 4196 failures.
+
+## Sequencer flow
+
+rapmix_seq goes through the stock OpenROAD flow on sky130_fd_sc_hd in one command bench, seq_flow, which runs the flow in its own folder on two cores and then times the routed layout one corner at a time. Yosys reads the RTL through its slang front end, and synthesis keeps the binary step code (no FSM recoding), so an undefined code still returns to idle. The flow repairs setup and hold at the slow corner (ss, 100 C, 1.60 V) and the fast corner (ff, −40 C, 1.95 V) together, with a hold margin of 0.1 ns. The constraints clock tck at 20 ns and give test, rst_n and every output 6 ns, which is 30% of the period, counted from the registers' mean clock arrival, with 0 ns for hold, 1 ns input edges, 50 fF on each output and a 5% early and late derate. Because the port budgets follow the clock tree, the flow reads the constraints again after building the tree and before its timing repair. The timing report extracts the final layout with the kit's maximum RC rules at the slow corner and its minimum rules at the fast one. The layout holds 60 cells and 30 tap cells in a 60 × 60 µm die, 597 µm² of cells at 26% of the core. The worst setup path runs from test through the output gating to mux[1] and pays both port budgets. The worst hold path runs from test to the step register.
+
+| Figure | Slow | Fast | Worst |
+|---|---|---|---|
+| Setup slack (ns) | 5.14 | 7.06 | 5.14 |
+| Hold slack (ns) | 0.86 | 0.26 | 0.26 |
+| Routing violations |  |  | 0 |
+
+ss_n40C_1v60 is slower than ss_100C_1v60 on this layout and gives 4.60 ns of setup slack instead of 5.14 ns.
+
+## Test sequencer in the testmode bench
+
+The testmode bench runs rapmix_seq itself. `make cosim` compiles rtl/rapmix_seq.sv with Verilator through ngspice's vlnggen script into build/cosim/rapmix_seq_cosim.so, and the deck loads it as a d_cosim instance. vlnggen reorders the ports of the module it wraps, so the wrapper tb/rapmix_seq_cosim.v gives it one input vector, {test, rst_n, tck}, and one output vector, {done, mux[1:0], park_sel, test_en}. ngspice maps the first node of each bracket to the vector's highest bit.
+
+The tester clock comes from a 10 MHz pulse source with 1 ns edges through 1 kΩ, and test and rst_n through the rig's 1 kΩ. The input bridges switch at 30 and 70% of the supply with 0.2 ns delay, and the output bridges rise and fall in 0.3 ns, about a sky130_fd_sc_hd buffer's edge, into the rig's 1 kΩ ahead of rapmix_test's inputs. XSPICE's 1 ns default would have placed every control edge later than the cell library gives.
+
+rst_n is released on a falling tck edge at 0.3 µs, so the steps start at 0.35 µs plus multiples of 6.4 µs and the park states A and B begin at 13.05 and 25.85 µs. The measuring windows sit 2.2 to 6.2 µs into each step, and measure/testmode.py refuses a record whose control pins are not at the expected code within a window. Against the stepped sources that the bench used before, the prediction error is unchanged to 0.01 dB at every corner (0.00, +0.66, −0.27 and −0.64 dB), and done reads high at the end of the record.
+
 ## Crossings
 
-`make crossings` runs the shortest bench of each block once, outside CI, at the crossings of the specification's ranges, with the drawn core extracted and the mismatch samples left out (configuration benches/crossings.toml, which adds the corners to the sign-off configuration). Input stage: s11. Quad and the whole mixer: cg. IF amplifier: tia_loop. Bias: startup. Test path: testmode. The table holds the run of this revision.
+`make crossings` runs the shortest bench of each block once, outside CI, at the crossings of the specification's ranges, with the drawn core extracted and the mismatch samples left out (configuration benches/crossings.toml, which adds the corners to the sign-off configuration). Input stage: s11. Quad and the whole mixer: cg. IF amplifier: tia_loop. Bias: startup. Test path: testmode. The pred_err column was run again with the sequencer co-simulated (`signoff sim benches/crossings.toml testmode --samples 0` at the six corners) and moved by 0.01 dB at most; the other columns are from the run before, whose circuits are the same.
 
 | Corner | Process | Supply (V) | Temp (C) | R and C | cg (dB) | s11 (dB) | pm_dm, pm_cm (deg) | tia_start (µs) | pred_err (dB) |
 |---|---|---|---|---|---|---|---|---|---|
 | ss_cold | ss | 1.62 | −40 | high | 12.11 | −10.33 | 81.4, 88.9 | 1.65 | −0.27 |
-| ff_hot_low | ff | 1.62 | 125 | low | 12.80 | −10.59 | 85.8, 86.6 | 1.12 | +0.06 |
-| ss_passive_low | ss | 1.62 | −40 | low | 11.84 | −10.43 | 70.9, 80.8 | 1.33 | −1.22 |
+| ff_hot_low | ff | 1.62 | 125 | low | 12.80 | −10.59 | 85.8, 86.6 | 1.12 | +0.05 |
+| ss_passive_low | ss | 1.62 | −40 | low | 11.84 | −10.43 | 70.9, 80.8 | 1.33 | −1.21 |
 | ff_passive_high | ff | 1.98 | −40 | high | 12.82 | −10.42 | 83.6, 92.6 | 1.47 | −0.86 |
 | tt_low | tt | 1.62 | 27 | typical |  |  |  |  | −0.04 |
 | tt_high | tt | 1.98 | 27 | typical |  |  |  |  | −0.03 |
 
-Every block works and every row holds at each crossing. The thinnest case is the test-mode prediction with slow transistors and low passives (−1.22 dB against ±1.5 dB). There the cg bench's RF-only loss is −0.61 dB against +0.36 dB at ss_cold, so the conversion gain rises against the parked gain that the prediction follows, and the prediction reads low. tt at 1.62 V no longer clips vpark (1.60 V), so the supply moves the tt error by less than 0.01 dB. The bias start-up (0.65 to 0.98 µs) and the tester-coupling settling time (5.6 to 17.3 µs) stay inside the ranges of the four corners.
+Every block works and every row holds at each crossing. The thinnest case is the test-mode prediction with slow transistors and low passives (−1.21 dB against ±1.5 dB). There the cg bench's RF-only loss is −0.61 dB against +0.36 dB at ss_cold, so the conversion gain rises against the parked gain that the prediction follows, and the prediction reads low. tt at 1.62 V no longer clips vpark (1.60 V), so the supply moves the tt error by less than 0.01 dB. The bias start-up (0.65 to 0.98 µs) and the tester-coupling settling time (5.6 to 17.3 µs) stay inside the ranges of the four corners.
 
 ## Design failures
 

@@ -1,0 +1,60 @@
+# Rapmix tester procedure
+
+A low-frequency tester predicts the RF conversion gain of each part from a 1 MHz tone. The quad is parked in each of its two static states, so the input stage's current is steered to one side and then the other, and the IF amplifier's output is read at the sense pin. Half the difference of the two parked transfers, times 2/π and one fixed scale factor, predicts the gain that the commutating quad gives at RF. The on-chip sequencer rapmix_seq steps the park states and the sense mux under the tester clock, so the tester needs no access to the core's control nets.
+
+## Connections
+
+| Pin | Tester connection |
+|---|---|
+| vdd, vss | 1.8 V supply (any level from 1.62 to 1.98 V) |
+| rf | 1 MHz tone, −30 dBm available from 50 Ω, through a 100 nF coupling capacitor. A high-impedance digitizer channel reads the tone at the rf pin itself. |
+| lo_p, lo_n | Each pin to ground through 50 Ω, no LO. |
+| if_p, if_n | 1 kΩ in parallel with 1 pF across the pair, as in the application |
+| sense | Digitizer input of at least 1 MΩ and at most 10 pF. In step 1, a voltage source of 0.9 V with a current meter. |
+| test | Driven from a 1.8 V logic level through at most 1 kΩ |
+| rst_n | Driven from a 1.8 V logic level through at most 1 kΩ |
+| tck | 10 MHz square wave, 1 ns edges, through at most 1 kΩ |
+| done | Logic input |
+
+The 100 nF coupling passes the 1 MHz tone with negligible loss. The application couples rf with 100 pF, which would attenuate the tone.
+
+## Power-up
+
+Apply the supply with test and rst_n low and the tone on. Wait at least 50 µs before raising test. The input stage charges the 100 nF coupling capacitor to its input bias level at power-up, and the IF common mode settles only after that. The startup bench prints this settling time as tia_settle_tester_us: 8.8 µs at tt, 15.8 µs at ss_hot, 17.3 µs at ss_cold and 3.8 µs at ff_cold (extracted core, `make signoff`). The 50 µs wait covers the worst corner about three times over.
+
+## Sequence
+
+Raise test, start tck, and release rst_n on a falling edge of tck. rapmix_seq counts the rising edges of tck after reset and moves to the next step on every 64th edge, so every step lasts 6.4 µs at 10 MHz. Edge n (counted from 1 after the release) starts step n / 64 when n is a multiple of 64.
+
+| Step | Edges | test_en | park_sel | mux | Sense carries | Tester reads |
+|---|---|---|---|---|---|---|
+| 0 idle | 1 to 63 | 0 | 0 | 00 | nothing (open) | nothing |
+| 1 | 64 to 127 | 0 | 0 | 11 | bias-current copy | current into 0.9 V, after edge 96 |
+| 2 | 128 to 191 | 1 | 0 | 01 | if_p, park state A | A_p |
+| 3 | 192 to 255 | 1 | 0 | 10 | if_n, park state A | A_n |
+| 4 | 256 to 319 | 1 | 1 | 01 | if_p, park state B | B_p |
+| 5 | 320 to 383 | 1 | 1 | 10 | if_n, park state B | B_n |
+| 6 done | from 384 | 0 | 0 | 00 | nothing (open) | done high |
+
+In steps 2 to 5, the tester captures sense and the rf pin over exactly four periods of the tone (4 µs), from 22 to 62 clock periods after the edge that starts the step. The first 2.2 µs of each step let the IF amplifier settle after the park state or the mux changes. Each amplitude is the in-phase component of the sense waveform at 1 MHz, signed against the phase of the tone at the rf pin, so the IF offset and any quadrature part drop out. A_p and B_n come out positive and A_n and B_p negative on a working part.
+
+When done reads high, lower test. Every output of the sequencer is gated by test, so the core returns to normal operation at once, and the sequence starts again from idle at the next test pulse.
+
+## Prediction and limits
+
+With V_rf the 1 MHz amplitude at the rf pin, the predicted conversion gain is
+
+CG_pred = k · (2/π) · ((A_p − A_n) − (B_p − B_n)) / (2 · V_rf), with k = 0.926.
+
+k was fixed once at tt on the extracted core and is the same for every part and corner. No per-part trim is applied.
+
+| Reading | Pass limit |
+|---|---|
+| Bias-current copy in step 1 | 15 to 25 µA |
+| 20·log10(CG_pred) | at least 8.5 dB |
+
+The gain limit is the specification's 7 dB plus the 1.5 dB bound that the testmode row holds on the prediction error at every corner, so a part that passes has at least 7 dB of conversion gain. The largest error measured is +0.66 dB (nominal ss_hot, prediction above the gain). Ten mismatch samples at each of tt, ss_cold and ff_cold lie within −1.06 and +0.08 dB, and at most 0.35 dB above their corner's nominal error, so the estimated worst part at ss_hot reads about 1.0 dB high, within the 1.5 dB that the limit allows. An error of the other sign only makes the test more severe. The bias-copy limit is the range that the rapmix_bias_core configuration holds on the copy current.
+
+## Verification
+
+The testmode bench runs this procedure at every corner on the extracted core. It co-simulates rapmix_seq through ngspice's d_cosim with Verilator, clocks it at 10 MHz through 1 kΩ with 1 ns edges, and drives the core's control pins from the sequencer's outputs through 1 kΩ with 0.3 ns edges. It measures the RF conversion gain in the same deck and prints pred_err_db, which the testmode row holds within ±1.5 dB. The measuring windows of measure/testmode.py are the ones in the table above, and the script refuses a record in which the control pins are not at the expected step within each window. The bench starts from the operating point rather than from a supply ramp, so the power-up wait is covered by the startup bench alone.
