@@ -2,12 +2,13 @@ PYTHON ?= python3
 CORNER ?= tt
 JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := cg s11 iip3 idd tia_loop startup testmode nf loif
+BENCHES := cg s11 iip3 idd tia_loop startup testmode nf loif model seq_sim seq_flow
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/rapmix_*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 COSIM := build/cosim/rapmix_seq_cosim.so
+MODEL_OSDI := build/model/rapmix.osdi
 
-.PHONY: all deps test pytest signoff lock layout cosim crossings headroom plot $(addprefix sim-,$(BENCHES))
+.PHONY: all deps test pytest signoff lock layout cosim model model-records crossings headroom plot $(addprefix sim-,$(BENCHES))
 
 all: signoff
 
@@ -32,7 +33,18 @@ $(COSIM): rtl/rapmix_seq.sv tb/rapmix_seq_cosim.v
 	cd build/cosim && ngspice vlnggen -- --top-module rapmix_seq_cosim ../../rtl/rapmix_seq.sv ../../tb/rapmix_seq_cosim.v > vlnggen.log 2>&1 || { tail -n 20 vlnggen.log; exit 1; }
 	test -s $@ || { tail -n 20 build/cosim/vlnggen.log; exit 1; }
 
-signoff: deps layout cosim
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/rapmix.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+model-records: deps layout $(MODEL_OSDI)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r doc/requirements.txt
+	signoff sim signoff/rapmix.toml model --corner tt --out build/model/records
+	$(PYTHON) -m model.records --parameters build/model/records/spec/model/tt/model_parameters.json --out build/model/records
+
+signoff: deps layout cosim $(MODEL_OSDI)
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
 test: pytest signoff
@@ -40,7 +52,7 @@ test: pytest signoff
 lock:
 	signoff lock
 
-$(addprefix sim-,$(BENCHES)): sim-%: deps layout cosim
+$(addprefix sim-,$(BENCHES)): sim-%: deps layout cosim $(MODEL_OSDI)
 	signoff sim signoff/rapmix.toml $* --corner $(CORNER)
 
 crossings: deps layout cosim

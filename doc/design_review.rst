@@ -161,7 +161,8 @@ one more reviewer who read only the specification and the revised plan.
      - low
      - Kept, with the effect measured and listed. A longer M2 and M3 would lower gm2 and the
        input match.
-     - Headroom bench (make headroom) at every corner; pending item m3_current
+     - Headroom bench (make headroom) at every corner; the ratio is recorded in the design
+       notes (1.08 to 1.16)
    * - DR18
      - vpark as vlo_cm plus the LO's full peak clips at tt and overshoots the matching level,
        and tt at 1.62 or 1.98 V moves the error by about ±1 dB with no row to see it.

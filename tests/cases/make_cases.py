@@ -122,3 +122,23 @@ ring = 0.1 * np.exp(-time / 1e-6) * np.cos(2 * math.pi * 2e6 * time)
 text = lines(["time", "v(if_p)", "v(if_n)"], [time, 0.9 + ring, 0.9 + ring])
 text[120] = text[120].replace("e-01", "e-O1", 1)
 save("settle_garbled", "start.txt", text)
+
+# two tones under the lo, stopped at 80 ns
+time = np.arange(0, 80e-9, 0.1e-9)
+rf = 0.009 * (np.cos(2 * math.pi * 2.44e9 * time) + np.cos(2 * math.pi * 2.46e9 * time))
+current = 0.024 * rf
+output = 0.04 * (np.cos(2 * math.pi * 40e6 * time) + np.cos(2 * math.pi * 60e6 * time))
+names = ["time", "v(rf)", "i(vam_qp)", "i(vam_qn)", "v(if_p)", "v(if_n)"]
+save("model_truncated", "mixer.txt", lines(names, [time, rf, current / 2, -current / 2, 1.3 + output / 2, 1.3 - output / 2]))
+
+# slow lo split, a gate voltage run into the next field
+time = np.arange(0, 250e-9, 0.5e-9)
+gates = 0.56 * np.cos(2 * math.pi * 50e6 * time)
+into = 0.4e-3 * np.cos(2 * math.pi * 5e6 * time)
+out = into * np.tanh(gates / 0.13)
+names = ["time", "v(gate_p)", "v(gate_n)", "i(vam_qp)", "i(vam_qn)", "i(vam_tp)", "i(vam_tn)"]
+text = lines(names, [time, 1.56 + gates / 2, 1.56 - gates / 2, into / 2, -into / 2, out / 2, -out / 2])
+fields = text[200].split()
+fields[3] = fields[3][:5] + "." + fields[3][5:]
+text[200] = " " + " ".join(fields)
+save("model_garbled", "switching.txt", text)

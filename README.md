@@ -53,13 +53,14 @@ Every row is judged with the drawn core extracted: rapmix_micro, rapmix_quad and
 | cg_mismatch | dB | ≥ 7 | 10.82 to 14.30 |  | 9.37 to 13.92 | 9.57 to 13.89 | testmode, 10 samples |
 | nf | dB | ≤ 15 (stretch) | 15.21 | 15.60 | 15.10 | 15.10 | nf (estimate) |
 | lo_if | dB | ≥ 35 (stretch) | 44.16 worst of 10 |  |  |  | loif |
+| model_cg | dB | −0.5 to 0.5 | 0.01 | 0.31 | 0.12 | −0.01 | model, Verilog-A model less transistors |
 | seq_bench | failures | ≤ 0 | 0 |  |  |  | seq_sim, one logic corner |
 | seq_reset | unknown bits | ≤ 0 | 0 |  |  |  | seq_sim, one logic corner |
 | seq_route | violations | ≤ 0 | 0 |  |  |  | seq_flow |
 | seq_setup | ns | ≥ 0 | 5.14 |  |  |  | seq_flow, worst of ss_100C_1v60 and ff_n40C_1v95 |
 | seq_hold | ns | ≥ 0 | 0.26 |  |  |  | seq_flow, worst of ss_100C_1v60 and ff_n40C_1v95 |
 
-The goal cg_spread_db (highest less lowest conversion gain) is 0.94 dB against at most 3 dB. The idd row runs each process at 1.8 V and 27 C. The project's own rows are tia_start, the IF amplifier's power-up from 0 V on every node with the application's 100 pF RF coupling; park_high, park_low and idd_park, the quad gate levels against vpark and vss and the supply current in the park states; and testmode_mismatch and cg_mismatch, the test-mode prediction and the conversion gain of ten fixed-seed mismatch samples at tt, ss_cold and ff_cold, every sample judged. Row model_cg has no bench yet and stands in `signoff/pending`. The stretch row nf is missed by 0.1 to 0.6 dB. It is an estimate from .noise with the quad parked, because ngspice has no periodic noise analysis.
+The goal cg_spread_db (highest less lowest conversion gain) is 0.94 dB against at most 3 dB. The idd row runs each process at 1.8 V and 27 C. The project's own rows are tia_start, the IF amplifier's power-up from 0 V on every node with the application's 100 pF RF coupling; park_high, park_low and idd_park, the quad gate levels against vpark and vss and the supply current in the park states; and testmode_mismatch and cg_mismatch, the test-mode prediction and the conversion gain of ten fixed-seed mismatch samples at tt, ss_cold and ff_cold, every sample judged. The stretch row nf is missed by 0.1 to 0.6 dB. It is an estimate from .noise with the quad parked, because ngspice has no periodic noise analysis.
 
 The startup bench also prints the IF settling time with the tester's 100 nF coupling, tia_settle_tester_us, which has no row: 8.8 µs at tt, 15.8 at ss_hot, 17.3 at ss_cold and 3.8 at ff_cold. The cg bench prints the parked 40 MHz gain and the RF-only loss (parked gain less 3.92 dB less cg): 17.38 and 0.65 dB at tt, 17.14 and 1.35 dB at ss_hot, 16.38 and 0.36 dB at ss_cold, 16.05 and −0.01 dB at ff_cold.
 
@@ -73,7 +74,7 @@ Each drawn block has its own configuration of kind analog, judged by the same `m
 | rapmix_quad | 3412.3 | 404.8 | lo_gate_db, LO at the gates over the LO pins at 2.4 GHz (dB) | ≥ −2 | −1.27 | −1.17 | −1.15 | −1.42 |
 | rapmix_bias_core | 2285.8 | 294.8 | ib_copy_ua, copy current at sense in test step 1 (µA) | 15 to 25 | 22.77 | 23.71 | 16.44 | 21.03 |
 
-The planted faults are caught: `tests/faults/m2_width.patch` (M2 at a tenth of its width in the schematic and in the layout script) fails s11 at every corner, and `tests/faults/quad_drain_swap.patch` (one quad drain on the wrong IF net in the layout script) fails lvs. The drawn core is shown in doc/layout.png, made by `make plot` from the built layouts.
+The planted faults are caught: `tests/faults/m2_width.patch` (M2 at a tenth of its width in the schematic and in the layout script) fails s11 at every corner, `tests/faults/quad_drain_swap.patch` (one quad drain on the wrong IF net in the layout script) fails lvs, `tests/faults/tia_feedback_length.patch` (the IF amplifier's feedback resistors 0.5 µm long instead of 3.5 µm) fails cg at every corner and moves the model bench's rt_ohm and both of its conversion gains, and `tests/faults/seq_skip_b.patch` (the sequencer steps from A_n straight to done) fails seq_bench. The drawn core is shown in doc/layout.png, made by `make plot` from the built layouts.
 
 ## Commands
 
@@ -85,11 +86,11 @@ The tests, pytest on the measurement code and then the same sign-off:
 
     make test
 
-Both install the Python packages in `requirements.txt` (numpy, scipy, pytest) first. `.ci/run` also installs make and patch from Debian and runs `make test`.
+Both install the Python packages in `requirements.txt` (numpy, scipy, pytest) first, build the layouts with Magic, compile the sequencer for co-simulation with Verilator (ngspice's vlnggen script) and compile the Verilog-A model with OpenVAF. `.ci/run` also installs make, patch and g++ from Debian and runs `make test`. The plots and the model's long records need matplotlib, which `make plot` and `make model-records` install from `doc/requirements.txt`.
 
-`signoff` is a tool this project needs and does not contain. It must be on PATH, with ngspice 45, Magic, netgen and KLayout, and the sky130A kit under `$PDK_ROOT`. Only a run whose last line reads `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the last line of the main configuration reads `SIGNOFF OPEN`, which is not a sign-off.
+`signoff` is a tool this project needs and does not contain. It must be on PATH, with ngspice 45, Magic, netgen, KLayout, Verilator, Icarus Verilog, OpenVAF, OpenROAD and Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` and the sky130A kit under `$PDK_ROOT`. Only a run whose last line reads `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the last line of the main configuration reads `SIGNOFF OPEN`, which is not a sign-off.
 
-pytest passes with one listed miss (xfail): when a test-mode state change falls exactly on a measuring window's edge, the one time step that straddles it leaks into that window's amplitude (about 0.1%). The testmode bench therefore changes state 0.2 µs after each window ends.
+pytest keeps one listed miss (xfail): when a test-mode state change falls exactly on a measuring window's edge, the one time step that straddles it leaks into that window's amplitude. On the 10 µs steps of the stepped sources it was off by 0.02 mV against a 0.01 mV bound. On the sequencer's 6.4 µs steps the leak is 0.008 mV at most, so the case now passes (XPASS) and stays listed. The sequencer changes state 0.2 µs after each window ends.
 
 While designing:
 
@@ -100,8 +101,11 @@ While designing:
 | `make headroom` | operating points and margins at the four corners, on the schematic (the bench probes devices by name) |
 | `make crossings` | the shortest bench of each block at the crossings of the ranges, outside CI |
 | `make cosim` | the sequencer compiled by Verilator for the testmode bench's d_cosim instance |
-| `signoff sim signoff/rapmix.toml seq_sim` | the sequencer's bench and reset test, printing failures and unknown_outputs |
-| `signoff sim signoff/rapmix.toml seq_flow` | the sequencer through the OpenROAD flow, printing route_violations and the worst slacks |
+| `make sim-seq_sim` | the sequencer's bench and reset test, printing failures and unknown_outputs |
+| `make sim-seq_flow` | the sequencer through the OpenROAD flow, printing route_violations and the worst slacks |
+| `make model` | the Verilog-A model compiled by OpenVAF into build/model/rapmix.osdi |
+| `make sim-model CORNER=ss_hot` | the model bench at one corner: block runs, fit, model run and the transistor reference |
+| `make model-records` | the model's long records at tt, their table in build/model/records and the three model plots in doc/ |
 | `make plot` | doc/layout.png from the built layouts with KLayout, and the datasheet's S11 and test-mode plots from the last `make signoff` |
 
 ## Layout of the repository
@@ -114,6 +118,7 @@ While designing:
 | measure/ | Python measurements on numpy and scipy, run as the benches' post scripts |
 | signoff/ | Copy of the locked limits, the configurations and the pending list |
 | tests/ | pytest; cases/ for the project's own inputs, faults/ for planted bugs |
+| model/ | The Verilog-A model, its decks, fit, command bench and long records |
 | rtl/ | The test sequencer rapmix_seq in SystemVerilog |
 | tb/ | The sequencer's Verilator bench, its Icarus reset test, the command bench that runs both, and the wrapper that the testmode bench co-simulates |
 | flow/ | The sequencer's OpenROAD flow configuration, constraints and the command bench that runs it |

@@ -42,9 +42,9 @@ The table comes from the headroom bench (`make headroom`, which runs `signoff si
 | CMFB tail | 0.298 | 0.093 | 0.159 | 0.510 |
 | Bias ib_tia sink | 0.587 at 48 µA | 0.497 at 50 µA | 0.339 at 35 µA | 0.719 at 43 µA |
 
-Every device on the signal path is saturated at every corner. The slow-cold corner is still the thin one: vlo_cm and vpark sit at the supply, vb_cg is 1.56 V, and M1 keeps 48 mV above saturation at 0.54 mA. The rows that depend on it (cg, s11, testmode) are met there, so the case stays listed in `signoff/pending` as headroom, with these figures, and is not mended further. More room would need a lower vb_cg target, which costs M1's current at ss_hot.
+Every device on the signal path is saturated at every corner. The slow-cold corner is still the thin one: vlo_cm and vpark sit at the supply, vb_cg is 1.56 V, and M1 keeps 48 mV above saturation at 0.54 mA. The rows that depend on it (cg, s11, testmode) are met there, so the case is recorded here with these figures, against the architecture's vb_cg target of 1.45 V, and is not mended further. More room would need a lower vb_cg target, which costs M1's current at ss_hot.
 
-M3 carries 8 to 16% more than M2 (1.14 at tt, 1.10 at ss_hot, 1.08 at ss_cold, 1.16 at ff_cold) because its drain sits about 0.2 V higher on a 0.15 µm channel. The two branches then draw more on average than the PMOS sources give, and the difference flows in Rf, which puts x_p 50 mV below the output common mode at tt. A longer M2 and M3 would hold the ratio but lower gm2 and with it the input match, which S11 needs, so the effect is kept and listed (m3_current).
+M3 carries 8 to 16% more than M2 (1.14 at tt, 1.10 at ss_hot, 1.08 at ss_cold, 1.16 at ff_cold) because its drain sits about 0.2 V higher on a 0.15 µm channel. The two branches then draw more on average than the PMOS sources give, and the difference flows in Rf, which puts x_p 50 mV below the output common mode at tt. A longer M2 and M3 would hold the ratio but lower gm2 and with it the input match, which S11 needs, so the effect is kept and recorded here against the review's 5% aim.
 
 ## Park states
 
@@ -92,6 +92,25 @@ The nf bench with the quad parked, at tt on the schematic, with each generator's
 | vb_cg filter resistor | 0.2% |
 
 The filter between the vb_cg loop and M1's gate took the loop from 79% of the parked output noise to under 1%. The stretch row nf (at most 15 dB) then reads 15.0 dB at tt on the schematic, and 15.10 to 15.60 dB over the corners with the core extracted (`make signoff`). M3's drain noise current passes through the parked switch into the IF amplifier without any division.
+
+## Behavioural model
+
+The Verilog-A model (model/rapmix.va, compiled by OpenVAF) holds the input match as rin ‖ cin, the LO port as rlo ‖ clo, the input stage's transconductance gm with a cubic term a3 and a pole fin, the quad common-source pole fcs, the commutation tanh(klo · v_lo / vsw), and the IF amplifier as a two-pole transimpedance rt (fif, qif) with a tanh output swing vsat and an output resistance rout. It has no event functions, because OpenVAF is continuous-time only.
+
+The model bench (model/bench.py) takes every parameter from block runs at the corner being judged and none from the conversion gain. rin, cin, the LO port and the gate-to-pin LO ratio come from .ac runs with the LO at rest. The quad pole comes from the park-state admittance at the common source, and vsw from a least-squares tanh fit of the quad's current split against the gate voltage under a 50 MHz LO. rt, fif, qif and rout come from .ac runs with current injected at the amplifier's input and output, and vsat from the amplifier's own third-order product in a park-state two-tone run. gm and a3 come from a two-tone run at −25 dBm under the real LO, gm as the RF current into the quad read by ammeters. gm is taken under the LO because the quad common source, which is M1's drain, sits about 0.1 V higher than at LO rest, and that raises the gain by 0.2 to 0.6 dB. With gm from the LO-at-rest .ac the error reached −0.67 dB at ff_cold. The bench then runs the model and one transistor transient under the cg bench's conditions and prints cg_err_db.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| cg_err_db | +0.006 | +0.312 | +0.118 | −0.007 |
+| model and transistor cg (dB) | 12.82, 12.81 | 12.18, 11.87 | 12.22, 12.11 | 12.14, 12.14 |
+| rin_ohm, cin_ff | 41.2, 639 | 48.6, 646 | 48.8, 660 | 40.0, 639 |
+| vsw_mv | 131.7 | 196.9 | 108.3 | 103.9 |
+| gm_ms | 25.6 | 21.7 | 22.3 | 27.8 |
+| rt_ohm, fif_mhz | 306.9, 233 | 371.9, 182 | 343.6, 186 | 255.5, 281 |
+
+These figures are from `signoff sim signoff/rapmix.toml model` at the four corners on the extracted core. The largest error is +0.31 dB at ss_hot, where the transistors lose about 0.3 dB more in the quad than tanh commutation and the park-state pole predict, most likely because the switches enter triode at the LO peak. The mixer's third-order product sits about 100 degrees from the in-phase position, which no memoryless cubic can hold, so a3 is fitted to its magnitude only. a3 comes out positive at both slow corners, where the park-state vsat predicts more distortion than the mixer shows under the LO. The model's IIP3 at tt is −4.54 dBm against the iip3 bench's −4.84 dBm on the transistors.
+
+The planted fault tests/faults/tia_feedback_length.patch draws the feedback resistors 0.5 µm long instead of 3.5 µm. The model bench's rt_ohm falls from 306.9 to 110.6 Ω and both conversion gains fall to 4.0 dB at tt, while cg_err_db stays at +0.003 dB because the fit follows the circuit. Row cg catches it at every corner (3.2 to 4.0 dB).
 
 ## Sequencer bench
 
