@@ -49,7 +49,7 @@ Every row is judged with the drawn core extracted: rapmix_micro, rapmix_quad and
 | park_high | V | ≤ 0.1 | 0.002 | 0.000 | 0.000 | 0.002 | testmode |
 | park_low | V | ≤ 0.1 | 0.032 | 0.044 | 0.030 | 0.023 | testmode |
 | idd_park | mA | ≤ 8 | 3.52 | 3.58 | 2.32 | 3.04 | testmode |
-| testmode_mismatch | dB | −1.5 to 1.5 | −0.24 to 0.08 |  | −1.01 to 0.08 | −1.06 to −0.39 | testmode, 10 samples |
+| testmode_mismatch | dB | −1.5 to 1.5 | −0.24 to 0.08 |  | −1.01 to 0.08 | −1.05 to −0.39 | testmode, 10 samples |
 | cg_mismatch | dB | ≥ 7 | 10.82 to 14.30 |  | 9.37 to 13.92 | 9.57 to 13.89 | testmode, 10 samples |
 | nf | dB | ≤ 15 (stretch) | 15.21 | 15.60 | 15.10 | 15.10 | nf (estimate) |
 | lo_if | dB | ≥ 35 (stretch) | 44.16 worst of 10 |  |  |  | loif |
@@ -88,7 +88,7 @@ The tests, pytest on the measurement code and then the same sign-off:
 
 Both install the Python packages in `requirements.txt` (numpy, scipy, pytest) first, build the layouts with Magic, compile the sequencer for co-simulation with Verilator (ngspice's vlnggen script) and compile the Verilog-A model with OpenVAF. `.ci/run` also installs make, patch and g++ from Debian and runs `make test`. The plots and the model's long records need matplotlib, which `make plot` and `make model-records` install from `doc/requirements.txt`.
 
-`signoff` is a tool this project needs and does not contain. It must be on PATH, with ngspice 45, Magic, netgen, KLayout, Verilator, Icarus Verilog, OpenVAF, OpenROAD and Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` and the sky130A kit under `$PDK_ROOT`. Only a run whose last line reads `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the last line of the main configuration reads `SIGNOFF OPEN`, which is not a sign-off.
+`signoff` is a tool this project needs and does not contain. It must be on PATH, with ngspice 45, Magic, netgen, KLayout, Verilator, Icarus Verilog, OpenVAF, OpenROAD and Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` and the sky130A kit under `$PDK_ROOT`. Only a run whose last line reads `SIGNOFF PASS` is signed off. The keys without a colon in `signoff/pending` (the nf stretch row and the later LO balun) are the project's own list and gate nothing.
 
 pytest keeps one listed miss (xfail): when a test-mode state change falls exactly on a measuring window's edge, the one time step that straddles it leaks into that window's amplitude. On the 10 µs steps of the stepped sources it was off by 0.02 mV against a 0.01 mV bound. On the sequencer's 6.4 µs steps the leak is 0.008 mV at most, so the case now passes (XPASS) and stays listed. The sequencer changes state 0.2 µs after each window ends.
 
@@ -128,6 +128,10 @@ While designing:
 
 The prediction's one constant k = 0.926 was fixed at tt on the extracted core as the conversion gain over the prediction without k. With k = 0.948 the testmode bench read `pred_err_db = 0.204` at tt, so k = 0.948 · 10^(−0.204/20). It is set once in `measure/testmode.py` and is not trimmed per part or per corner.
 
+## Release run
+
+`signoff run signoff/NAME.toml --release`, run once for each configuration in the clean clone of this revision after `.ci/run`, ended with `SIGNOFF PASS rapmix_bias_core`, `SIGNOFF PASS rapmix_micro`, `SIGNOFF PASS rapmix_quad` and `SIGNOFF PASS rapmix` (spec 21 of 21 items, goals 1 of 1, faults 3 of 3). Its notes, stated plainly: rapmix_tia, rapmix_test and rapmix_bias_ref are simulated from their SPICE netlists with no layout; the stretch row nf is missed (15.10 to 15.60 dB against 15 dB); mismatch is not simulated in the three block configurations; density and antenna rules are not run on the drawn blocks; the figures of the command benches model, seq_sim and seq_flow are taken as printed; and in the testmode bench one operating point converged only by ngspice's transient fallback. That run is mismatch sample 9 at ff_cold, which reads a prediction error of −0.68 dB and a conversion gain of 12.44 dB, both inside the rows. Its settling was not examined further.
+
 ## CI time
 
-The last `bash .ci/run` in a fresh clone with an empty HOME took 789 s of wall time for `make test` on an 8-core machine (554 s in the run before, on the same revision of the circuits). On a 2-core machine, expect about four times as long.
+The last `bash .ci/run` in a fresh clone with an empty HOME took 854 s of wall time for `make test` on an 8-core machine, with the model bench (about 2 minutes a corner), the sequencer's bench and flow (about 1 minute together) and four planted faults in the main configuration. On a 2-core machine, expect about four times as long.

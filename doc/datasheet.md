@@ -61,7 +61,7 @@ The source column says what was simulated. *Extracted* means the drawn core (rap
 | IF common mode settled after power-up, 100 pF coupling | 1.17 | 1.27 | 1.65 | µs | ≤ 10 | extracted | startup |
 | IF common mode settled after power-up, tester's 100 nF | 3.8 | 8.8 | 17.3 | µs |  | extracted | startup |
 | Test-mode prediction less conversion gain | −0.64 | 0.00 | +0.66 | dB | ±1.5 | extracted | testmode, sequencer co-simulated |
-| Test-mode prediction error, 10 mismatch samples at tt, ss_cold, ff_cold | −1.06 |  | +0.08 | dB | ±1.5 | extracted | testmode |
+| Test-mode prediction error, 10 mismatch samples at tt, ss_cold, ff_cold | −1.05 |  | +0.08 | dB | ±1.5 | extracted | testmode |
 | Conversion gain, same mismatch samples | 9.37 |  | 14.30 | dB | ≥ 7 | extracted | testmode |
 | Bias-current copy at sense into 0.9 V | 16.44 | 22.77 | 23.71 | µA | 15 to 25 | extracted | ib_copy_ua, rapmix_bias_core configuration |
 | DSB noise figure, estimate from .noise with the quad parked | 15.10 | 15.21 | 15.60 | dB | ≤ 15 (stretch, missed) | extracted | nf |

@@ -71,7 +71,7 @@ The slow corners are clipped and do not move with xkr, and ff_cold stays about 0
 
 ## Mismatch
 
-The rows testmode_mismatch and cg_mismatch judge ten fixed-seed mismatch samples of the testmode bench at tt, ss_cold and ff_cold, with the core extracted. The prediction error stays within −1.06 to +0.08 dB, and the conversion gain within 9.37 to 14.30 dB. The gain spread follows the supply current, which in the park states moves from 1.84 to 2.95 mA over the ss_cold samples: the constant-gm core sets its current from about 67 mV across xrc, so the threshold mismatch of its 0.15 µm pair moves the whole bias, and the input stage and IF amplifier follow it. The prediction follows the same shift, because the parked gain moves with it, so no sample misses either row. A larger voltage across xrc would narrow the spread but needs the core pair at another current density than M2, and is not done.
+The rows testmode_mismatch and cg_mismatch judge ten fixed-seed mismatch samples of the testmode bench at tt, ss_cold and ff_cold, with the core extracted. The prediction error stays within −1.05 to +0.08 dB, and the conversion gain within 9.37 to 14.30 dB. The gain spread follows the supply current, which in the park states moves from 1.84 to 2.95 mA over the ss_cold samples: the constant-gm core sets its current from about 67 mV across xrc, so the threshold mismatch of its 0.15 µm pair moves the whole bias, and the input stage and IF amplifier follow it. The prediction follows the same shift, because the parked gain moves with it, so no sample misses either row. A larger voltage across xrc would narrow the spread but needs the core pair at another current density than M2, and is not done.
 
 
 

@@ -53,7 +53,7 @@ k was fixed once at tt on the extracted core and is the same for every part and 
 | Bias-current copy in step 1 | 15 to 25 µA |
 | 20·log10(CG_pred) | at least 8.5 dB |
 
-The gain limit is the specification's 7 dB plus the 1.5 dB bound that the testmode row holds on the prediction error at every corner, so a part that passes has at least 7 dB of conversion gain. The largest error measured is +0.66 dB (nominal ss_hot, prediction above the gain). Ten mismatch samples at each of tt, ss_cold and ff_cold lie within −1.06 and +0.08 dB, and at most 0.35 dB above their corner's nominal error, so the estimated worst part at ss_hot reads about 1.0 dB high, within the 1.5 dB that the limit allows. An error of the other sign only makes the test more severe. The bias-copy limit is the range that the rapmix_bias_core configuration holds on the copy current.
+The gain limit is the specification's 7 dB plus the 1.5 dB bound that the testmode row holds on the prediction error at every corner, so a part that passes has at least 7 dB of conversion gain. The largest error measured is +0.66 dB (nominal ss_hot, prediction above the gain). Ten mismatch samples at each of tt, ss_cold and ff_cold lie within −1.05 and +0.08 dB, and at most 0.35 dB above their corner's nominal error, so the estimated worst part at ss_hot reads about 1.0 dB high, within the 1.5 dB that the limit allows. An error of the other sign only makes the test more severe. The bias-copy limit is the range that the rapmix_bias_core configuration holds on the copy current.
 
 ## Verification
 
