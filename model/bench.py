@@ -16,7 +16,6 @@ from model.decks import DeckError
 ROOT = decks.ROOT
 SOURCE = ROOT / "model" / "rapmix.va"
 OSDI = ROOT / "build" / "model" / "rapmix.osdi"
-TIMEOUT = 600
 
 RF_FREQUENCY = 2.44e9
 LO_FREQUENCY = 2.40e9
@@ -249,13 +248,9 @@ def simulate(folder, name, text):
     log = folder / f"{name}.log"
     try:
         with log.open("w") as stream:
-            done = subprocess.run(
-                ["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT, timeout=TIMEOUT
-            )
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     except FileNotFoundError:
         raise BenchError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck.name} ran longer than {TIMEOUT} s") from None
     output = log.read_text(errors="replace")
     if done.returncode != 0:
         raise BenchError(f"{deck.name}: ngspice exited with {done.returncode}, see {log}")

@@ -165,17 +165,20 @@ def plots(root, corner, frequency, single, tones, spacing, one_db):
     style = {"figsize": (6, 3.6), "dpi": 90}
     source = f"Verilog-A model, parameters fitted at {corner}"
 
+    def save(figure, axes, title, plot, legend=8, which="major"):
+        axes.set_title(f"{title} ({source})", fontsize=9)
+        axes.legend(fontsize=legend)
+        axes.grid(alpha=0.3, which=which)
+        figure.tight_layout()
+        figure.savefig(root / PLOTS[plot])
+        pyplot.close(figure)
+
     figure, axes = pyplot.subplots(**style)
     axes.plot([g for g, _ in frequency], [v for _, v in frequency], "o-")
     axes.axhline(CG_LIMIT_DB, color="grey", linestyle="--", label="specification limit")
     axes.set_xlabel("RF frequency (GHz), IF 40 MHz")
     axes.set_ylabel("Conversion gain (dB)")
-    axes.set_title(f"Conversion gain over RF frequency ({source})", fontsize=9)
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(root / PLOTS["frequency"])
-    pyplot.close(figure)
+    save(figure, axes, "Conversion gain over RF frequency", "frequency")
 
     figure, axes = pyplot.subplots(**style)
     axes.plot([p for p, _ in single], [o for _, o in single], "-", label="output, one tone")
@@ -184,25 +187,14 @@ def plots(root, corner, frequency, single, tones, spacing, one_db):
     axes.axvline(one_db, color="grey", linestyle=":", label=f"input 1 dB point {one_db:.1f} dBm")
     axes.set_xlabel("Available input power per tone (dBm)")
     axes.set_ylabel("IF power into 1 kΩ (dBm)")
-    axes.set_title(f"Output and IM3 power ({source})", fontsize=9)
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(root / PLOTS["power"])
-    pyplot.close(figure)
+    save(figure, axes, "Output and IM3 power", "power", legend=7)
 
     figure, axes = pyplot.subplots(**style)
     axes.semilogx([m for m, _ in spacing], [v for _, v in spacing], "o-")
     axes.axhline(IIP3_LIMIT_DBM, color="grey", linestyle="--", label="specification limit")
     axes.set_xlabel("Tone spacing (MHz), low tone 2.44 GHz")
     axes.set_ylabel("IIP3 (dBm)")
-    axes.set_title(f"IIP3 over tone spacing ({source})", fontsize=9)
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3, which="both")
-    figure.tight_layout()
-    figure.savefig(root / PLOTS["spacing"])
-    pyplot.close(figure)
-
+    save(figure, axes, "IIP3 over tone spacing", "spacing", which="both")
 
 def main(argv=None):
     arguments = argparse.ArgumentParser(prog="python3 -m model.records", description="Long records of the behavioural model.")

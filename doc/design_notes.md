@@ -190,3 +190,11 @@ A current mirror copy drawn at a different width or finger count missed its rati
 
 ### CMFB pair in triode at ss_cold
 The PMOS first-stage loads need Vsg of about 1.2 V at ss_cold, which left the CMFB pair's drain too low. A 0.35 V lift between the CMFB pair's drain and the load gates keeps the pair saturated, with a replica on the reference side so the common mode still lands on vcm_ref.
+
+### Model gain read at LO rest
+
+The first fit took the input stage's transconductance from an .ac run with the LO at rest, and the model then read 0.67 dB below the transistors at ff_cold. Under the LO the quad common source, which is M1's drain, sits about 0.1 V higher than at rest, and M1's short channel turns that into current. gm is now read by ammeters at the quad's sources in a two-tone run under the real LO, and the error is +0.31 dB at worst (ss_hot).
+
+### Synthesis recoded the step register
+
+Yosys's FSM pass recoded rapmix_seq's 3-bit step register as one-hot (13 registers), which drops the RTL's return from the undefined code to idle. The flow now synthesises with -nofsm, which keeps the binary code and gives 9 registers.
