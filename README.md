@@ -134,4 +134,4 @@ The prediction's one constant k = 0.926 was fixed at tt on the extracted core as
 
 ## CI time
 
-The last `bash .ci/run` in a fresh clone with an empty HOME took 854 s of wall time for `make test` on an 8-core machine, with the model bench (about 2 minutes a corner), the sequencer's bench and flow (about 1 minute together) and four planted faults in the main configuration. On a 2-core machine, expect about four times as long.
+The last `bash .ci/run` in a fresh clone with an empty HOME took 1069 s of wall time for `make test` on an 8-core machine (854 and 1354 s in the two runs before, on the same circuits), with the model bench (about 2 minutes a corner), the sequencer's bench and flow (about 1 minute together) and four planted faults in the main configuration. On a 2-core machine, expect about four times as long.
