@@ -2,23 +2,27 @@ PYTHON ?= python3
 CORNER ?= tt
 JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+ANALOG := $(shell grep -l '^kind = "analog"' $(CONFIGS))
 BENCHES := cg s11 iip3 idd tia_loop startup testmode nf loif model seq_sim seq_flow
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/rapmix_*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 COSIM := build/cosim/rapmix_seq_cosim.so
 MODEL_OSDI := build/model/rapmix.osdi
 
-.PHONY: all deps test pytest signoff lock layout cosim model model-records crossings headroom plot $(addprefix sim-,$(BENCHES))
+.PHONY: all deps test pytest signoff lock layout extract cosim model model-records crossings headroom tester-limits plot $(addprefix sim-,$(BENCHES))
 
 all: signoff
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-pytest: deps
+pytest: deps extract
 	$(PYTHON) -m pytest -q
 
 layout: $(LAYOUTS)
+
+extract: layout
+	@set -e; for config in $(ANALOG); do signoff extract $$config --out build/extract/$$(basename $$config .toml); done
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
@@ -69,3 +73,14 @@ plot: layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r doc/requirements.txt
 	klayout -zz -r doc/plot_layout.py
 	PYTHONPATH=. $(PYTHON) doc/plot_datasheet.py build/signoff/rapmix
+
+# signoff sim also exits non-zero on a missed row, so its status waits until measure.limits, which refuses any missing sample, has run
+tester-limits: deps layout cosim
+	rm -rf build/tester-limits && mkdir -p build/tester-limits
+	status=0; \
+	signoff sim benches/tester.toml testmode -j $(JOBS) --samples 10 --corner tt,ss_test,ff_test,ss_hot,ss_cold,ff_cold --out build/tester-limits/testmode > build/tester-limits/testmode.txt 2>&1 || status=1; \
+	cat build/tester-limits/testmode.txt; \
+	signoff sim signoff/rapmix_bias_core.toml bias_copy -j $(JOBS) --samples 10 --corner tt,ss_hot,ss_cold,ff_cold --out build/tester-limits/bias_copy > build/tester-limits/bias_copy.txt 2>&1 || status=1; \
+	cat build/tester-limits/bias_copy.txt; \
+	$(PYTHON) -m measure.limits --testmode build/tester-limits/testmode --bias-copy build/tester-limits/bias_copy --out build/tester-limits/limits.md || exit 1; \
+	test $$status -eq 0 || { echo "signoff sim above failed a run or missed a row"; exit 1; }

@@ -27,10 +27,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(rf) v(if_p) v(if_n)
+save v(rf_src) v(rf) v(if_p) v(if_n)
 
 tran 5p 100n 0 5p
-wrdata cg.txt v(rf) v(if_p) v(if_n)
+wrdata cg.txt v(rf_src) v(rf) v(if_p) v(if_n)
 
 * parked in state a, lo at rest
 alterparam lo_emf=0
@@ -38,7 +38,7 @@ alterparam rf_freq=40e6
 alterparam park=1
 reset
 tran 5p 100n 0 5p
-wrdata parked.txt v(rf) v(if_p) v(if_n)
+wrdata parked.txt v(rf_src) v(rf) v(if_p) v(if_n)
 
 noise v(if_p,if_n) vrf dec 20 1meg 1g
 setplot previous

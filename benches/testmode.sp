@@ -13,6 +13,7 @@ vsup vsup 0 {vdd}
 rsup vsup vdd 0.1
 
 .param lo_emf=0.632 rf_freq=2.44g tm=0
+.csparam supply={vdd}
 
 vrf rf_src 0 dc 0 sin(0 20m {rf_freq})
 
@@ -76,5 +77,7 @@ echo "idd_park_ma = $&idd_park_b_ma"
 echo "vpark_v = $&vpark_a"
 meas tran done_v avg v(done) from=38.8u to=39u
 echo "done_v = $&done_v"
+let done_ratio = done_v/supply
+echo "done_ratio = $&done_ratio"
 .endc
 .end

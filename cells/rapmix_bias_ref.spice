@@ -1,27 +1,74 @@
-.subckt rapmix_bias_ref vb_cg vlo_cm vpark vcm_ref core_gate tia_gate vdd vss
+.subckt rapmix_bias_ref vb_cg vlo_cm vpark vcm_ref ib_rep tia_gate vdd vss
+
+* input stage replica and vb_cg
+* ib_rep is forced through a half-scale switch, m1 and m2, and the loop moves m1's gate
+* until the stack takes all of it, so the loop amplifier's offset only moves rep_top
+* xrl and xra load rep_top above 2.7 MHz only, which takes the loop's phase back up
+* before it crosses. a resistor to vcm_ref would carry the amplifier's offset into
+* vcm_ref's 36 kohm, tens of mV at the if common mode
+xrl ib_rep rep_ac vss sky130_fd_pr__res_high_po w=0.5 l=4.5
+* 20 pF
+xra rep_ac vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* switch at its lo-rest density, 350 uA in 80 um
+xgs ib_rep vlo_cm cg_drain cg_drain sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16
++ ad=23.2 as=23.2 pd=169.28 ps=169.28
+* m1 at i/2, body on its source as in the mixer
+* the bias_loop bench breaks the loop across xrg, 1 kohm
+xrg vb_loop vb_gate vss sky130_fd_pr__res_high_po w=0.5 l=1.5
+xg1 cg_drain vb_gate cg_foot cg_foot sky130_fd_pr__nfet_01v8 w=100 l=0.25 nf=20
++ ad=29.0 as=29.0 pd=211.6 ps=211.6
+* m2 at i/2, diode as in the mixer
+xg2 cg_foot cg_foot vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12
++ ad=17.4 as=17.4 pd=126.96 ps=126.96
+* loop amplifier, rep_top against vcm_ref, 3 uA tail
+xga1 cg_mirror vcm_ref cg_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xga2 cg_drive ib_rep cg_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xga3 cg_mirror cg_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xga4 cg_drive cg_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgt cg_tail tia_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* output stage, 100 uA, so its pole stays well above the crossing. the pull-up may
+* run in triode, since vb_cg comes near 1.6 V at ss, 1.62 V and -40 C
+xgp vb_loop cg_drive vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8
++ ad=11.6 as=11.6 pd=84.64 ps=84.64
+xgk vb_loop tia_gate vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8
++ ad=9.28 as=9.28 pd=68.64 ps=68.64
+* miller compensation, 3.3 pF
+xgc cg_drive vb_loop sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* vb_cg filter
+* the loop's noise reached the if through m1's gate, so 40 kohm and 6 pF put a
+* 0.7 MHz pole between them. m1's gate draws no current, so vb_cg keeps the level
+xgf vb_loop vb_cg vss sky130_fd_pr__res_high_po w=0.35 l=39
+* rf ground of the input stage, 6 pF
+xgd vb_cg vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 
 * quad common-source replica and vlo_cm
-* the loop holds lo_foot at core_gate, so vlo_cm = vgs(m2) + i x xlr + vgs(switch)
+* the loop holds lo_foot at cg_foot, so vlo_cm = vgs(m2) + i x xlr + vgs(switch)
 * and the gate bias current is sourced without droop. the pull-up may run
 * in triode, since vlo_cm comes within 10 mV of vdd at ss, 1.62 V and -40 C
 xlp vlo_cm lo_drive vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8
-+ ad=5.8 as=7.25 pd=42.32 ps=52.9
-* one switch at its lo-rest density, 70 uA in 16 um
-xls vlo_cm vlo_cm lo_source lo_source sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
-+ ad=2.32 as=3.48 pd=17.16 ps=25.74
-* 2.36 kohm, m1's vdsat plus 0.07 V, tracks id/gm of the core
-xlr lo_source lo_foot vss sky130_fd_pr__res_high_po w=1 l=6.08
-* i/10, 70 uA
-xln lo_foot core_gate vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2
-+ ad=1.74 as=3.48 pd=12.58 ps=25.16
-xla1 lo_drive core_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xla2 lo_mirror lo_foot vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xla3 lo_mirror lo_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xla4 lo_drive lo_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
++ ad=11.6 as=11.6 pd=84.64 ps=84.64
+* one switch at its lo-rest density, 87.5 uA in 20 um
+xls vlo_cm vlo_cm lo_source lo_source sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4
++ ad=5.8 as=5.8 pd=42.32 ps=42.32
+* 1.9 kohm, m1's vdsat plus 0.07 V, tracks id/gm of the core
+xlr lo_source lo_foot vss sky130_fd_pr__res_high_po w=1 l=4.86
+* a quarter of xg2
+xln lo_foot cg_foot vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3
++ ad=4.35 as=4.35 pd=31.74 ps=31.74
+xla1 lo_drive cg_foot vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xla2 lo_mirror lo_foot vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xla3 lo_mirror lo_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xla4 lo_drive lo_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 * miller compensation, 0.2 pF
 xlc lo_drive vlo_cm sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xld vlo_cm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -30,59 +77,24 @@ xld vlo_cm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * the on switch at the full branch current, its source at the lo-average common
 * source, which sits about 0.11 V above the lo-rest level. clips at vdd
 xkp vpark park_drive vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8
-+ ad=5.8 as=7.25 pd=42.32 ps=52.9
-* 70 uA in 8 um, the density of 0.7 mA in one 80 um switch
-xks vpark vpark park_source park_source sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2
-+ ad=1.16 as=2.32 pd=8.58 ps=17.16
++ ad=11.6 as=11.6 pd=84.64 ps=84.64
+* 87.5 uA in 10 um, the density of 0.7 mA in one 80 um switch
+xks vpark vpark park_source park_source sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2
++ ad=2.9 as=2.9 pd=21.16 ps=21.16
 * xlr plus the lo-average offset, set by the testmode sweep
-xkr park_source park_foot vss sky130_fd_pr__res_high_po w=1 l=6
-xkn park_foot core_gate vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2
-+ ad=1.74 as=3.48 pd=12.58 ps=25.16
-xka1 park_drive core_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xka2 park_mirror park_foot vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xka3 park_mirror park_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xka4 park_drive park_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkr park_source park_foot vss sky130_fd_pr__res_high_po w=1 l=4.8
+xkn park_foot cg_foot vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3
++ ad=4.35 as=4.35 pd=31.74 ps=31.74
+xka1 park_drive cg_foot vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xka2 park_mirror park_foot vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xka3 park_mirror park_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xka4 park_drive park_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 xkc park_drive vpark sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xkd vpark vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* input stage replica and vb_cg
-* the m1 replica's drain sits on a switch replica biased from vlo_cm, at the vds
-* that m1 sees in the mixer, because m1's dibl would cost a quarter of its
-* current with a diode replica. the pull-up is loop driven, since vb_cg comes
-* near 1.6 V at ss, 1.62 V and -40 C
-xgp vb_loop cg_drive vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4
-+ ad=2.9 as=4.35 pd=21.16 ps=31.74
-* same as xls
-xgs vb_loop vlo_cm cg_drain cg_drain sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4
-+ ad=2.32 as=3.48 pd=17.16 ps=25.74
-* m1 at i/10, body on its source as in the mixer
-xg1 cg_drain vb_loop cg_foot cg_foot sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4
-+ ad=2.9 as=4.35 pd=21.16 ps=31.74
-* m2 at i/10, vds held at vgs(m2) by the loop
-xg2 cg_foot core_gate vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2
-+ ad=1.74 as=3.48 pd=12.58 ps=25.16
-xga1 cg_drive core_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xga2 cg_mirror cg_foot vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xga3 cg_mirror cg_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xga4 cg_drive cg_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* miller compensation, 0.2 pF, and 1.8 pF on the loop node
-xgc cg_drive vb_loop sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xgl vb_loop vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* vb_cg filter
-* the loop's noise reached the if through m1's gate, so 40 kohm and 6 pF put a
-* 0.7 MHz pole between them. m1's gate draws no current, so vb_cg keeps the level
-xgf vb_loop vb_cg vss sky130_fd_pr__res_high_po w=0.35 l=39
-* rf ground of the input stage, 6 pF
-xgd vb_cg vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 
 * vcm_ref
 * 25 uA

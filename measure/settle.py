@@ -31,13 +31,22 @@ def crossing(time, deviation, i):
     return time[i] + (time[i + 1] - time[i]) * deviation[i] / (deviation[i] - deviation[i + 1])
 
 
-def rise(time, values, fraction=FRACTION):
+def final_value(time, values, floor):
+    if not floor > 0:
+        raise MeasureError(f"floor {floor:g} is not positive")
     tail = time >= time[-1] - TAIL * (time[-1] - time[0])
     if tail.sum() < 2:
         raise MeasureError("record too short for a final value")
     final = np.trapezoid(values[tail], time[tail]) / (time[-1] - time[tail][0])
-    if final == 0:
-        raise MeasureError("final value is zero")
+
+    # a core or amplifier that never started sits flat at leakage level, which would otherwise pass
+    if not abs(final) >= floor:
+        raise MeasureError(f"final value {final:.4g} is below the floor of {floor:g}, so it never started")
+    return final, tail
+
+
+def rise(time, values, floor, fraction=FRACTION):
+    final, tail = final_value(time, values, floor)
 
     # a record cut during the rise gives a low final value and an early time, so the tail must be flat
     if np.ptp(values[tail]) > FLAT * abs(final):
@@ -81,7 +90,8 @@ def measure(args):
 
     try:
         if args.rise:
-            return {args.name: 1e6 * rise(table.axis, values, args.fraction)}
+            return {args.name: 1e6 * rise(table.axis, values, args.floor, args.fraction)}
+        final_value(table.axis, values, args.floor)
         return {args.name: 1e6 * settle(table.axis, values, reference, args.tol)}
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
@@ -94,6 +104,12 @@ def main(argv=None):
     mode = arguments.add_mutually_exclusive_group(required=True)
     mode.add_argument("--rise", metavar="VECTOR", help="time to reach --fraction of the final value")
     mode.add_argument("--band", metavar="VECTOR", help="last time outside --ref +/- --tol")
+    arguments.add_argument(
+        "--floor",
+        type=float,
+        required=True,
+        help="least magnitude of the final value, in the unit of the scaled vector, below which it never started",
+    )
     arguments.add_argument("--fraction", type=float, default=FRACTION)
     arguments.add_argument("--ref", help="reference vector or value, V")
     arguments.add_argument("--tol", type=float, help="half width of the band, V")

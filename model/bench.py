@@ -33,14 +33,40 @@ PARK_EMF = 0.02
 SLOW_LO = 50e6
 SLOW_RF = 5e6
 
+# quad common-source level under the lo, averaged over whole lo cycles in two halves
+LEVEL_START = 20e-9
+LEVEL_MIDDLE = 30e-9
+LEVEL_STOP = 40e-9
+LEVEL_DRIFT = 2e-3
+
+# input stage alone, two tones 5 dB above the cg tone
+STAGE_EMF = 0.0356
+STAGE_START = 50e-9
+STAGE_STOP = 150e-9
+
 # two tones under the running lo, 20 MHz apart so that a 50 ns window holds every product,
 # and 5 dB above the cg tone so that the third-order product stands clear of the settling tail
 HIGH_TONE = 2.46e9
 TWO_TONE_EMF = 0.0356
-START = 30e-9
-STOP = 80e-9
+TWO_TONE_START = 30e-9
+TWO_TONE_STOP = 80e-9
+
+# the model's products are taken as linear in a3 through zero and this probe, and the fitted
+# model's intercept must then land within the match of the transistors'
+PROBE_CUBIC = -20.0
+INTERCEPT_MATCH_DB = 0.2
+
+# an expansive cubic is held to 9 /V2 at most, which lifts the stage's gain by 0.25 dB at the 65 mV
+# rf pin swing of the mixer's 1 dB compression point, because the model keeps expansion as a bare
+# polynomial that never turns over
+CUBIC_EXPANSION_LIMIT = 9.0
+
+# an on switch in park state a takes nearly all of a current put into its source, so a share below
+# half means that the park state failed rather than a model parameter
+PARK_SHARE_LEAST = 0.5
 
 PARAMETERS_FILE = "model_parameters.json"
+MODEL_TONES = ("tones_base", "tones_probe", "tones")
 
 # gmin stepping that fails over to source stepping is normal here, so only the last resort counts
 PROBLEMS = (
@@ -102,6 +128,8 @@ itp 0 x_p__vam_tp dc 0 ac 0
 itn 0 x_n__vam_tn dc 0 ac 0
 iop 0 if_p dc 0 ac 0
 ion 0 if_n dc 0 ac 0
+icp 0 out_p dc 0 ac 0
+icn 0 out_n dc 0 ac 0
 
 .control
 {SETTINGS}
@@ -132,13 +160,15 @@ wrdata rest_output.txt v(if_p) v(if_n)
 alter iop acmag=0
 alter ion acmag=0
 
-* park state a
+* park state a, current into the quad common source
 alterparam park=1
 reset
-alter vrf1 acmag=1
+alter icp acmag=0.5
+alter icn acmag=-0.5
 ac lin 211 0.4g 2.5g
-wrdata park_rf.txt v(rf) i(vam_qp) i(vam_qn) v(out_p__vam_qp) v(out_n__vam_qn)
-alter vrf1 acmag=0
+wrdata park_cs.txt i(vam_qp) i(vam_qn) v(out_p__vam_qp) v(out_n__vam_qn)
+alter icp acmag=0
+alter icn acmag=0
 
 * if amplifier, two tones
 alterparam emf_low={PARK_EMF}
@@ -168,9 +198,53 @@ wrdata switching.txt v(gate_p) v(gate_n) i(vam_qp) i(vam_qn) i(vam_tp) i(vam_tn)
 """
 
 
+def level_deck(header, netlist):
+    circuit = probed_circuit(header, netlist, LO_FREQUENCY, RF_FREQUENCY, RF_FREQUENCY)
+    return f"""rapmix model fit, quad common-source level under the lo
+{circuit}
+.control
+{SETTINGS}
+alterparam lo_emf={LO_EMF}
+reset
+save v(out_p) v(out_n)
+tran 5p {LEVEL_STOP:g} 0 5p
+wrdata level.txt v(out_p) v(out_n)
+.endc
+.end
+"""
+
+
+def stage_deck(header, netlist, levels):
+    circuit = probed_circuit(header, netlist, LO_FREQUENCY, BASEBAND_LOW, BASEBAND_HIGH)
+    return f"""rapmix model fit, input stage with its drains held at the quad common-source level
+{circuit}
+* bench sources that hold the quad common source, so the ammeters at the input stage's drains
+* read its current alone
+vhold_p out_p 0 {levels[0]:.6f}
+vhold_n out_n 0 {levels[1]:.6f}
+
+.control
+{SETTINGS}
+alter vrf1 acmag=1
+ac lin 211 0.4g 2.5g
+wrdata stage_rf.txt v(rf) i(vam_mp) i(vam_mn)
+alter vrf1 acmag=0
+
+* two tones
+alterparam emf_low={STAGE_EMF}
+alterparam emf_high={STAGE_EMF}
+reset
+save v(rf) i(vam_mp) i(vam_mn)
+tran 0.1n {STAGE_STOP:g} 0 0.1n
+wrdata stage_two_tone.txt v(rf) i(vam_mp) i(vam_mn)
+.endc
+.end
+"""
+
+
 def mixer_deck(header, netlist):
     circuit = probed_circuit(header, netlist, LO_FREQUENCY, RF_FREQUENCY, HIGH_TONE)
-    return f"""rapmix model fit, input stage into the quad and third-order products under the lo
+    return f"""rapmix model fit, third-order products of the whole mixer under the lo
 {circuit}
 .control
 {SETTINGS}
@@ -178,9 +252,9 @@ alterparam lo_emf={LO_EMF}
 alterparam emf_low={TWO_TONE_EMF}
 alterparam emf_high={TWO_TONE_EMF}
 reset
-save v(rf) i(vam_qp) i(vam_qn) v(if_p) v(if_n)
-tran 5p {STOP:g} 0 5p
-wrdata mixer.txt v(rf) i(vam_qp) i(vam_qn) v(if_p) v(if_n)
+save v(rf) v(if_p) v(if_n)
+tran 5p {TWO_TONE_STOP:g} 0 5p
+wrdata mixer.txt v(rf) v(if_p) v(if_n)
 .endc
 .end
 """
@@ -193,11 +267,19 @@ vrf rf_src 0 dc 0 sin(0 {RF_EMF:g} {{rf_freq}})
 {CONTROL_PINS}"""
 
 
-def conversion_control(name, first=""):
+def two_tone_sources():
+    return f"""{SUPPLY}
+.param lo_emf={LO_EMF} park=0
+vrf1 rf_src rf_mid dc 0 sin(0 {TWO_TONE_EMF:g} {RF_FREQUENCY:g})
+vrf2 rf_mid 0 dc 0 sin(0 {TWO_TONE_EMF:g} {HIGH_TONE:g})
+{CONTROL_PINS}"""
+
+
+def conversion_control(name, first="", stop=100e-9):
     return f""".control
 {first}{SETTINGS}
 save v(rf) v(if_p) v(if_n)
-tran 5p 100n 0 5p
+tran 5p {stop:g} 0 5p
 wrdata {name}.txt v(rf) v(if_p) v(if_n)
 .endc
 .end
@@ -228,6 +310,16 @@ def model_deck(parameters, osdi, vdd):
 .param vdd={vdd}
 {conversion_sources()}
 {conversion_control("model", first)}"""
+
+
+def model_tones_deck(parameters, osdi, vdd, name):
+    first = f"pre_osdi {osdi}\n"
+    return f"""rapmix third-order products of the behavioural model, as the mixer run of the fit
+{decks.rig("ndut rf lo_p lo_n if_p if_n 0 rapmix_fit")}
+{model_card(parameters)}
+.param vdd={vdd}
+{two_tone_sources()}
+{conversion_control(name, first, TWO_TONE_STOP)}"""
 
 
 def environment():
@@ -274,7 +366,7 @@ def printed(output, names):
     return values
 
 
-MODEL_KEYS = ("rin", "cin", "rlo", "clo", "klo", "vsw", "gm", "a3", "fin", "fcs", "rt", "fif", "qif", "vsat", "rout", "vcm")
+MODEL_KEYS = ("rin", "cin", "rlo", "clo", "klo", "vsw", "gm", "a3", "fin", "kcs", "fcs", "rt", "fif", "qif", "vsat", "rout", "vcm")
 
 # printed name and scale of each model parameter
 FIGURES = {
@@ -286,6 +378,7 @@ FIGURES = {
     "gm": ("gm_ms", 1e3),
     "a3": ("a3_per_v2", 1),
     "fin": ("fin_ghz", 1e-9),
+    "kcs": ("kcs", 1),
     "fcs": ("fcs_ghz", 1e-9),
     "rt": ("rt_ohm", 1),
     "fif": ("fif_mhz", 1e-6),
@@ -301,16 +394,79 @@ def differential(table, positive, negative, kind="complex"):
     return read(positive) - read(negative)
 
 
-def mixer_tones(path):
-    """Rf pin phasors, the input stage's current at the low tone, and the if phasors."""
+def common_source_levels(path):
+    """Mean quad common source of each side under the lo, refused while it still moves."""
     record = load(path, "time")
-    pin = record.phasor(record.real("v(rf)"), [RF_FREQUENCY, HIGH_TONE], START, STOP)
+    levels = []
+    for side in "pn":
+        values = record.real(f"v(out_{side})")
+        first = fit.mean(record.axis, values, LEVEL_START, LEVEL_MIDDLE)
+        second = fit.mean(record.axis, values, LEVEL_MIDDLE, LEVEL_STOP)
+        if abs(second - first) > LEVEL_DRIFT:
+            raise fit.FitError(f"{path}: out_{side} moves by {1e3 * (second - first):.3g} mV between the halves of its window")
+        levels.append((first + second) / 2)
+    return levels
+
+
+def stage_tones(path):
+    """Rf pin and input stage current phasors at the two tones and the lower third-order product."""
+    record = load(path, "time")
+    tones = [BASEBAND_LOW, BASEBAND_HIGH, BASEBAND_PRODUCT]
+    pin = record.phasor(record.real("v(rf)"), tones, STAGE_START, STAGE_STOP)
+    if min(abs(pin[:2])) == 0:
+        raise fit.FitError(f"{path}: a tone is missing at v(rf)")
+    current = record.phasor(differential(record, "i(vam_mp)", "i(vam_mn)", "real"), tones, STAGE_START, STAGE_STOP)
+    return pin, current
+
+
+def stage_transconductance(path, fin):
+    """Small-signal gm at low frequency and the stage's own cubic."""
+    pin, current = stage_tones(path)
+    own = fit.cubic(pin, current)
+    # the low tone's gain less what the cubic adds to it, scaled back through the stage's pole
+    drive = 0.75 * own * (abs(pin[0]) ** 2 + 2 * abs(pin[1]) ** 2)
+    gm = abs(current[0] / pin[0]) / (1 + drive) * math.sqrt(1 + (BASEBAND_LOW / fin) ** 2)
+    return gm, own
+
+
+def mixer_tones(path):
+    """Rf pin phasors at the two tones, and the if phasors of both fundamentals and both third-order products."""
+    record = load(path, "time")
+    pin = record.phasor(record.real("v(rf)"), [RF_FREQUENCY, HIGH_TONE], TWO_TONE_START, TWO_TONE_STOP)
     if min(abs(pin)) == 0:
         raise fit.FitError(f"{path}: an rf tone is missing at v(rf)")
-    driven = record.phasor(differential(record, "i(vam_qp)", "i(vam_qn)", "real"), RF_FREQUENCY, START, STOP)
-    products = [abs(f - LO_FREQUENCY) for f in (RF_FREQUENCY, HIGH_TONE, 2 * RF_FREQUENCY - HIGH_TONE)]
-    voltage = record.phasor(differential(record, "v(if_p)", "v(if_n)", "real"), products, START, STOP)
-    return pin, driven, voltage
+    tones = [RF_FREQUENCY, HIGH_TONE, 2 * RF_FREQUENCY - HIGH_TONE, 2 * HIGH_TONE - RF_FREQUENCY]
+    output = differential(record, "v(if_p)", "v(if_n)", "real")
+    return pin, record.phasor(output, [abs(f - LO_FREQUENCY) for f in tones], TWO_TONE_START, TWO_TONE_STOP)
+
+
+def mixer_cubic(target_path, products):
+    """a3 that gives the model the transistors' intercept, the cubic held to its bound, and both intercepts.
+
+    products(a3) runs the model with that cubic and every other parameter held, and returns the
+    path of its two-tone record."""
+    pin, output = mixer_tones(target_path)
+    target = float(fit.intercepts(pin, output).min())
+    model_pin, base = mixer_tones(products(0.0))
+    _, probe = mixer_tones(products(PROBE_CUBIC))
+    fitted = fit.matched_cubic(model_pin, base, probe, PROBE_CUBIC, target)
+    used = min(fitted, CUBIC_EXPANSION_LIMIT)
+    model = float(fit.intercepts(*mixer_tones(products(used))).min())
+    if used == fitted and abs(model - target) > INTERCEPT_MATCH_DB:
+        raise fit.FitError(
+            f"the model with a3 = {used:.4g} /V2 gives an intercept of {model:.4g} dBm against the transistors' {target:.4g} dBm"
+        )
+    return {"fitted": fitted, "used": used, "transistor": target, "model": model}
+
+
+def switch_share(path):
+    """Share of a current into the quad common source that reaches the switches in park state a, and its pole."""
+    park = load(path, "frequency")
+    sides = [fit.channel_current(park.complex(f"i(vam_q{side})"), park.complex(f"v(out_{side}__vam_q{side})")) for side in "pn"]
+    share, corner = fit.pole(park.axis, sides[0] - sides[1])
+    if share < PARK_SHARE_LEAST:
+        raise fit.FitError(f"{path}: the switches take {share:.3g} of the current into the quad common source, so park state a left them off")
+    return share, corner
 
 
 def switching(path):
@@ -335,22 +491,14 @@ def extract(folder, values):
     k = fit.nearest(rest.axis, RF_FREQUENCY)
     rf = rest.complex("v(rf)")
     parameters["rin"], parameters["cin"] = fit.shunt_rc(RF_FREQUENCY, rf[k], rest.complex("i(vam_rf)")[k])
-    stage = differential(rest, "i(vam_qp)", "i(vam_qn)") / rf
-    _, parameters["fin"] = fit.pole(rest.axis, stage)
 
-    # input stage under the lo, scaled back to low frequency through its pole
-    pin, driven, products = mixer_tones(folder / "mixer.txt")
-    values["gm_lo"] = abs(driven / pin[0])
-    parameters["gm"] = values["gm_lo"] * math.sqrt(1 + (RF_FREQUENCY / parameters["fin"]) ** 2)
+    # input stage with its drains held at the quad common-source level under the lo
+    held = load(folder / "stage_rf.txt", "frequency")
+    stage = differential(held, "i(vam_mp)", "i(vam_mn)") / held.complex("v(rf)")
+    _, parameters["fin"] = fit.pole(held.axis, stage)
+    parameters["gm"], values["a3_stage"] = stage_transconductance(folder / "stage_two_tone.txt", parameters["fin"])
 
-    # quad common source with one switch on, park state a
-    park = load(folder / "park_rf.txt", "frequency")
-    k = fit.nearest(park.axis, RF_FREQUENCY)
-    poles = [
-        fit.node_pole(RF_FREQUENCY, park.complex(f"i(vam_q{side})")[k], park.complex(f"v(out_{side}__vam_q{side})")[k])
-        for side in "pn"
-    ]
-    parameters["fcs"] = sum(poles) / 2
+    parameters["kcs"], parameters["fcs"] = switch_share(folder / "park_cs.txt")
 
     # lo port and the lo at the gates
     lo = load(folder / "rest_lo.txt", "frequency")
@@ -393,14 +541,33 @@ def extract(folder, values):
     own = [voltage[0], voltage[1], voltage[2] - linear[2]]
     parameters["vsat"] = fit.saturation(fit.cubic(linear, own))
 
-    # cubic ahead of the if amplifier, from the products under the lo less the amplifier's own
-    amplifier = fit.tanh_product(products[0], products[1], parameters["vsat"])
-    parameters["a3"] = fit.remaining_cubic(pin, products, amplifier)
+    for key in MODEL_KEYS:
+        if key != "a3" and (key not in parameters or not math.isfinite(parameters[key])):
+            raise fit.FitError(f"parameter {key} was not fitted")
+    return parameters
 
+
+def complete(parameters):
     for key in MODEL_KEYS:
         if key not in parameters or not math.isfinite(parameters[key]):
             raise fit.FitError(f"parameter {key} was not fitted")
     return parameters
+
+
+def notes(cubic):
+    lines = [
+        "note: rin, cin, rlo, clo, klo and vcm come from the whole mixer with the lo at rest",
+        "note: gm and fin come from the input stage with its drains held at the quad common-source level under the lo, "
+        "gm less the share of the stage's own cubic a3_stage",
+        "note: kcs and fcs come from the quad in park state a, vsw from its current split under a slow lo",
+        "note: rt, fif, qif and rout come from the if amplifier with the lo at rest, vsat from its two-tone run in park state a",
+        "note: a3 comes from the whole mixer's two-tone run under the lo, fitted to its intercept with every other parameter held",
+        f"note: the iip3 figures take the power at the rf pin, for two tones of {10 * math.log10(TWO_TONE_EMF**2 / 8 / 50 / 1e-3):.1f} dBm "
+        f"available {(HIGH_TONE - RF_FREQUENCY) / 1e6:g} MHz apart",
+    ]
+    if cubic["used"] != cubic["fitted"]:
+        lines.append(f"note: a3 is held at {cubic['used']:+g} /V2, the fit gives {cubic['fitted']:+.4g} /V2")
+    return lines
 
 
 def main():
@@ -416,8 +583,23 @@ def main():
         output = simulate(folder, "blocks", blocks_deck(header, netlist))
         values = printed(output, ["rest_vcm"])
         simulate(folder, "switching", switching_deck(header, netlist))
+        simulate(folder, "level", level_deck(header, netlist))
+        levels = common_source_levels(folder / "level.txt")
+        values["level_p"], values["level_n"] = levels
+        simulate(folder, "stage", stage_deck(header, netlist, levels))
         simulate(folder, "mixer", mixer_deck(header, netlist))
         parameters = extract(folder, values)
+        runs = []
+
+        def products(a3):
+            name = MODEL_TONES[len(runs)]
+            simulate(folder, name, model_tones_deck({**parameters, "a3": a3}, OSDI, env["SIGNOFF_VDD"], name))
+            runs.append(name)
+            return folder / f"{name}.txt"
+
+        cubic = mixer_cubic(folder / "mixer.txt", products)
+        parameters["a3"] = cubic["used"]
+        complete(parameters)
         (folder / PARAMETERS_FILE).write_text(json.dumps({"corner": env["SIGNOFF_CORNER"], **parameters}, indent=2) + "\n")
 
         simulate(folder, "model", model_deck(parameters, OSDI, env["SIGNOFF_VDD"]))
@@ -429,7 +611,12 @@ def main():
             "cg_err_db": fit.error_db(model, reference),
             "cg_model_db": 20 * math.log10(model),
             "cg_transistor_db": 20 * math.log10(reference),
-            "gm_lo_ms": values["gm_lo"] * 1e3,
+            "cs_level_p_v": values["level_p"],
+            "cs_level_n_v": values["level_n"],
+            "a3_stage_per_v2": values["a3_stage"],
+            "a3_fitted_per_v2": cubic["fitted"],
+            "iip3_model_dbm": cubic["model"],
+            "iip3_transistor_dbm": cubic["transistor"],
             "lo_gate_db": 20 * math.log10(parameters["klo"]),
         }
         for key, (name, scale) in FIGURES.items():
@@ -443,6 +630,8 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    for note in notes(cubic):
+        print(note)
     return 0
 
 

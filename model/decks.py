@@ -9,6 +9,8 @@ RIG = ROOT / "benches" / "rig.spice"
 # ammeters between a block pin and the net that rapmix_top wires to it
 PROBES = {
     "vam_rf": ("xmicro", "rf"),
+    "vam_mp": ("xmicro", "out_p"),
+    "vam_mn": ("xmicro", "out_n"),
     "vam_qp": ("xquad", "out_p"),
     "vam_qn": ("xquad", "out_n"),
     "vam_lop": ("xquad", "lo_p"),

@@ -1,7 +1,7 @@
 import math
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares, minimize_scalar
 
 from measure.common import MeasureError
 
@@ -22,6 +22,21 @@ def check(values, what):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise FitError(f"{what} is empty or not finite")
     return values
+
+
+def mean(time, values, start, stop):
+    """Average of a sampled waveform over a window, by the trapezoid rule."""
+    time = check(time, "time axis")
+    values = check(values, "waveform")
+    if not stop > start:
+        raise FitError(f"window {start:g} to {stop:g} s is empty")
+    slack = 1e-9 * max(abs(start), abs(stop))
+    if start < time[0] - slack or stop > time[-1] + slack:
+        raise FitError(f"window {start:g} to {stop:g} s is not covered by the record ({time[0]:g} to {time[-1]:g} s)")
+    inside = (time > start) & (time < stop)
+    knots = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(knots, time, values)
+    return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(knots)) / (stop - start))
 
 
 def shunt_rc(frequency, voltage, current):
@@ -49,12 +64,16 @@ def pole(frequency, response):
     return float(result.x[0]), float(result.x[1])
 
 
-def node_pole(frequency, current, voltage):
-    """Pole of a node whose conductance takes current and whose capacitance loses it."""
-    admittance = complex(current) / complex(voltage)
-    if not (admittance.real > 0 and admittance.imag > 0):
-        raise FitError(f"node admittance {admittance:.4g} S is not a conductance with a capacitance")
-    return frequency * admittance.real / admittance.imag
+def channel_current(current, voltage):
+    """Current through the conductance of a node that draws current from voltage, leaving out its capacitance."""
+    current = check(current, "node current")
+    voltage = check(voltage, "node voltage")
+    if not (np.abs(voltage) > 0).all():
+        raise FitError("node voltage vanishes")
+    conductance = (current / voltage).real
+    if not (conductance > 0).all():
+        raise FitError(f"node conductance falls to {conductance.min():.4g} S")
+    return conductance * voltage
 
 
 def second_order(frequency, response, anchor):
@@ -124,21 +143,59 @@ def cubic(inputs, outputs):
     return ratio / denominator
 
 
-def remaining_cubic(inputs, outputs, known):
-    """a3 of a cubic in phase with a known product that, added to it, gives the measured product.
+def intercepts(pins, outputs, resistance=50.0):
+    """Input intercept of each side in dBm, referred to the power at the pin.
 
-    The mixer's product sits near quadrature to its fundamentals, which no memoryless cubic
-    can hold, so only magnitudes are matched. a3 comes out negative (compression) where the
-    measured product exceeds the known one, and positive where the known one is larger."""
-    low = complex(outputs[0])
-    first, second = (abs(complex(x)) for x in inputs[:2])
-    if abs(low) == 0 or min(first, second) <= 1e-6 * max(first, second):
-        raise FitError("a two-tone fundamental is missing")
-    ratio = (abs(complex(outputs[2])) - abs(complex(known))) / abs(low)
-    denominator = 0.75 * first * second + ratio * (0.75 * first**2 + 1.5 * second**2)
-    if not denominator > 0:
-        raise FitError("third-order product as large as the fundamental")
-    return -ratio / denominator
+    pins are the two tones at the pin. outputs are the fundamentals of the low and the high tone,
+    then the lower and the upper third-order product, each side pairing a tone with its product."""
+    pins = np.abs(check(np.asarray(pins, dtype=complex), "pin phasors"))
+    outputs = np.abs(check(np.asarray(outputs, dtype=complex), "output phasors"))
+    if pins.shape != (2,) or outputs.shape != (4,):
+        raise FitError("an intercept needs two pin tones and four output phasors")
+    if not (pins > 0).all():
+        raise FitError("a tone at the pin is missing")
+    if not (outputs > 0).all():
+        raise FitError("a fundamental or a third-order product is missing")
+    power = 10 * np.log10(pins**2 / (2 * resistance) / 1e-3)
+    return power + 10 * np.log10(outputs[:2] / outputs[2:])
+
+
+def matched_cubic(pins, base, probe, probe_cubic, target, limit=1e3, resistance=50.0):
+    """Cubic that brings the lower of the two intercepts to target.
+
+    base and probe are the output phasors with no cubic and with probe_cubic, and the outputs are
+    taken as linear in the cubic between them. Of the cubics that meet the target, the one
+    nearest zero is taken. Where none does, the one that comes closest is returned."""
+    base = check(np.asarray(base, dtype=complex), "output phasors without the cubic")
+    probe = check(np.asarray(probe, dtype=complex), "output phasors with the probe cubic")
+    if not probe_cubic != 0:
+        raise FitError("the probe cubic is zero")
+    slope = (probe - base) / probe_cubic
+    if not (np.abs(slope[2:]) > 1e-9 * np.abs(base[:2]).min()).all():
+        raise FitError("the probe cubic does not move a third-order product")
+
+    intercepts(pins, base)
+    power = 10 * np.log10(np.abs(np.asarray(pins, dtype=complex)) ** 2 / (2 * resistance) / 1e-3)
+
+    def miss(a3):
+        outputs = np.abs(base + np.multiply.outer(a3, slope))
+        with np.errstate(divide="ignore"):
+            return (power + 10 * np.log10(outputs[..., :2] / outputs[..., 2:])).min(axis=-1) - target
+
+    # the cubics within the limit, on a grid fine enough to separate the two roots of each side
+    grid = np.linspace(-limit, limit, 20001)
+    misses = miss(grid)
+    roots = [
+        brentq(miss, grid[k], grid[k + 1], xtol=1e-9)
+        for k in np.flatnonzero(np.sign(misses[:-1]) * np.sign(misses[1:]) <= 0)
+    ]
+    if roots:
+        return float(min(roots, key=abs))
+    k = int(np.argmin(np.abs(misses)))
+    if k in (0, len(grid) - 1):
+        raise FitError(f"no cubic within {limit:g} /V2 comes near an intercept of {target:.4g} dBm")
+    nearest = minimize_scalar(lambda a3: abs(float(miss(a3))), bounds=(grid[k - 1], grid[k + 1]), method="bounded")
+    return float(nearest.x)
 
 
 def saturation(a3):
@@ -146,11 +203,6 @@ def saturation(a3):
     if not a3 < 0:
         raise FitError(f"cubic coefficient {a3:.4g} /V2 does not compress")
     return math.sqrt(-1 / (3 * a3))
-
-
-def tanh_product(low, high, vsat):
-    """Lower third-order product of vsat tanh(y / vsat) driven by two tones of these phasors."""
-    return -0.75 / (3 * vsat**2) * complex(low) ** 2 * complex(high).conjugate()
 
 
 def error_db(model, reference):

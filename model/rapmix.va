@@ -22,6 +22,7 @@ module rapmix(rf, lo_p, lo_n, if_p, if_n, gnd);
     parameter real gm = 0.02 from (0:inf);
     parameter real a3 = 0;
     parameter real fin = 1e11 from (0:inf);
+    parameter real kcs = 1 from (0:inf);
     parameter real fcs = 1e11 from (0:inf);
 
     // if amplifier
@@ -49,8 +50,8 @@ module rapmix(rf, lo_p, lo_n, if_p, if_n, gnd);
         I(stage, gnd) <+ V(stage, gnd) - stage_in;
         I(stage, gnd) <+ ddt(V(stage, gnd)) / (`M_TWO_PI * fin);
 
-        // quad common source, a conductance against its capacitance
-        I(source, gnd) <+ V(source, gnd) - V(stage, gnd);
+        // quad common source, the switches' share of the stage current against the node's capacitance
+        I(source, gnd) <+ V(source, gnd) - kcs * V(stage, gnd);
         I(source, gnd) <+ ddt(V(source, gnd)) / (`M_TWO_PI * fcs);
 
         // commutation by the lo at the gates

@@ -23,7 +23,7 @@ def test_known_gain(tmp_path, capsys):
 def test_parked_and_loss(tmp_path, capsys):
     write_gain(tmp_path / "cg.txt", 0.01, 2.44e9, 0.03, 40e6)
     write_gain(tmp_path / "parked.txt", 0.01, 40e6, 0.045, 40e6)
-    code, result, _ = run(tmp_path, capsys)
+    code, result, _ = run(tmp_path, capsys, "--parked", "parked.txt")
     assert code == 0
     assert result["cg_db"] == pytest.approx(9.542, abs=0.01)
     assert result["parked_db"] == pytest.approx(13.064, abs=0.01)
@@ -66,6 +66,13 @@ def test_garbled(capsys):
 def test_bad_parked_prints_nothing(tmp_path, capsys):
     write_gain(tmp_path / "cg.txt", 0.01, 2.44e9, 0.03, 40e6)
     shutil.copy(CASES / "cg_truncated" / "cg.txt", tmp_path / "parked.txt")
-    code, result, error = run(tmp_path, capsys)
+    code, result, error = run(tmp_path, capsys, "--parked", "parked.txt")
     assert code != 0 and not result
     assert "parked.txt" in error
+
+
+def test_missing_parked(tmp_path, capsys):
+    write_gain(tmp_path / "cg.txt", 0.01, 2.44e9, 0.03, 40e6)
+    code, result, error = run(tmp_path, capsys, "--parked", "parked.txt")
+    assert code != 0 and not result
+    assert "parked.txt: no such file" in error

@@ -47,11 +47,20 @@ def test_common_mode_leak_is_not_counted(tmp_path, capsys):
     assert result["lo_if_db"] == pytest.approx(60.0, abs=0.05)
 
 
-def test_no_lo_fails(tmp_path, capsys):
-    write_loif(tmp_path / "loif.txt", 0.0, 0.006)
+# 0.07 V clears the 0.0632 V floor and 0.05 V does not, so half or twice the differential amplitude fails one of them
+def test_weak_lo_passes(tmp_path, capsys):
+    write_loif(tmp_path / "loif.txt", 0.07, 0.0007)
+    code, result, _ = run(tmp_path, capsys)
+    assert code == 0
+    assert result == {"lo_if_db": pytest.approx(40.0, abs=0.02)}
+
+
+@pytest.mark.parametrize("amplitude", [0.0, 0.05], ids=["no lo", "weak lo"])
+def test_lo_below_floor_fails(tmp_path, capsys, amplitude):
+    write_loif(tmp_path / "loif.txt", amplitude, 0.006)
     code, result, error = run(tmp_path, capsys)
     assert code != 0 and not result
-    assert "no 2.4e+09 Hz tone" in error
+    assert "below the floor of 0.0632 V" in error
 
 
 def test_missing(tmp_path, capsys):

@@ -123,13 +123,22 @@ text = lines(["time", "v(if_p)", "v(if_n)"], [time, 0.9 + ring, 0.9 + ring])
 text[120] = text[120].replace("e-01", "e-O1", 1)
 save("settle_garbled", "start.txt", text)
 
-# two tones under the lo, stopped at 80 ns
+# two tones under the lo, stopped short of 80 ns
 time = np.arange(0, 80e-9, 0.1e-9)
-rf = 0.009 * (np.cos(2 * math.pi * 2.44e9 * time) + np.cos(2 * math.pi * 2.46e9 * time))
-current = 0.024 * rf
-output = 0.04 * (np.cos(2 * math.pi * 40e6 * time) + np.cos(2 * math.pi * 60e6 * time))
-names = ["time", "v(rf)", "i(vam_qp)", "i(vam_qn)", "v(if_p)", "v(if_n)"]
-save("model_truncated", "mixer.txt", lines(names, [time, rf, current / 2, -current / 2, 1.3 + output / 2, 1.3 - output / 2]))
+rf = 0.015 * (np.cos(2 * math.pi * 2.44e9 * time) + np.cos(2 * math.pi * 2.46e9 * time))
+output = 0.066 * (np.cos(2 * math.pi * 40e6 * time) + np.cos(2 * math.pi * 60e6 * time))
+output += 4.5e-4 * (np.cos(2 * math.pi * 20e6 * time) + np.cos(2 * math.pi * 80e6 * time))
+names = ["time", "v(rf)", "v(if_p)", "v(if_n)"]
+save("model_truncated", "mixer.txt", lines(names, [time, rf, 1.3 + output / 2, 1.3 - output / 2]))
+
+# two tones under the lo, a row cut after its second field
+time = np.arange(0, 80.05e-9, 0.1e-9)
+rf = 0.015 * (np.cos(2 * math.pi * 2.44e9 * time) + np.cos(2 * math.pi * 2.46e9 * time))
+output = 0.066 * (np.cos(2 * math.pi * 40e6 * time) + np.cos(2 * math.pi * 60e6 * time))
+output += 4.5e-4 * (np.cos(2 * math.pi * 20e6 * time) + np.cos(2 * math.pi * 80e6 * time))
+text = lines(names, [time, rf, 1.3 + output / 2, 1.3 - output / 2])
+text[400] = " " + " ".join(text[400].split()[:2])
+save("model_mixer_garbled", "mixer.txt", text)
 
 # slow lo split, a gate voltage run into the next field
 time = np.arange(0, 250e-9, 0.5e-9)
@@ -142,3 +151,75 @@ fields = text[200].split()
 fields[3] = fields[3][:5] + "." + fields[3][5:]
 text[200] = " " + " ".join(fields)
 save("model_garbled", "switching.txt", text)
+
+# start-up of a bias that never started, every vector at leakage level
+time = uneven(20e-6, 100e-9)
+flat = np.ones_like(time)
+save("settle_dead", "start.txt", lines(["time", "i_core", "vcm_if", "vcm_ref"], [time, 0.2e-6 * flat, 4e-6 * flat, 1e-6 * flat]))
+
+
+# common source under the lo, a letter o in an exponent
+time = np.arange(0, 40e-9, 5e-12)
+ripple = 0.08 * np.cos(2 * math.pi * 4.8e9 * time)
+text = lines(["time", "v(out_p)", "v(out_n)"], [time, 1.06 + ripple, 1.045 + ripple])
+text[5000] = text[5000].replace("e+00", "e+0O", 1)
+save("model_level_garbled", "level.txt", text)
+
+# input stage two tones, stopped at 120 ns
+time = np.arange(0, 120e-9, 0.1e-9)
+rf = 0.015 * np.cos(2 * math.pi * 40e6 * time) + 0.012 * np.cos(2 * math.pi * 50e6 * time)
+save("model_stage_truncated", "stage_two_tone.txt", lines(["time", "v(rf)", "i(vam_mp)", "i(vam_mn)"], [time, rf, 3.5e-3 - 0.014 * rf, 3.5e-3 + 0.014 * rf]))
+
+
+def netlist(folder, cell, ports, devices, capacitors, others=(), end=True):
+    text = [f"* {cell}, extracted by Magic", f".subckt {cell} {' '.join(ports)}"]
+    text += [f"X{i} {device}" for i, device in enumerate(devices)]
+    text += [f"Cw{i} {a} {b} {value}" for i, (a, b, value) in enumerate(capacitors)]
+    save(folder, f"{cell}.spice", text + list(others) + ([f".ends {cell}"] if end else []))
+
+
+# rapmix_micro cut to m1's 40 fingers and two of m2 and m3, with the capacitors that signoff extract
+# gave for its layout, and for a copy of its layout script without the mcon between the deep
+# n-well's ring and the vdd strap
+micro_ports = ["rf", "vb_cg", "out_p", "out_n", "vdd", "vss"]
+micro = ["out_p vb_cg rf rf sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.25"] * 40
+micro += ["rf rf vss vss sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15"] * 2
+micro += ["out_n rf vss vss sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15"] * 2
+tied = [
+    ("out_n", "out_p", "1.452e-17"), ("out_n", "rf", "5.57914e-15"), ("out_n", "vdd", "6.83e-18"),
+    ("out_n", "vss", "2.8141e-14"), ("out_p", "rf", "3.94797e-14"), ("out_p", "vb_cg", "6.79852e-15"),
+    ("out_p", "vdd", "5.1771e-16"), ("out_p", "vss", "3.9553e-16"), ("rf", "vb_cg", "1.41356e-14"),
+    ("rf", "vdd", "2.66134e-14"), ("rf", "vss", "4.18041e-14"), ("vb_cg", "vdd", "1.30739e-15"),
+    ("vb_cg", "vss", "6.8146e-16"), ("vdd", "vss", "3.83956e-14"),
+]
+netlist("wells_tied", "rapmix_micro", micro_ports, micro, tied)
+
+floating = "well_n13_1_n5_dw"
+untied = [
+    ("out_n", "out_p", "1.452e-17"), ("out_n", "rf", "5.57914e-15"), ("out_n", "vss", "2.8141e-14"),
+    ("out_n", floating, "6.83e-18"), ("out_p", "rf", "3.948e-14"), ("out_p", "vb_cg", "6.81495e-15"),
+    ("out_p", "vdd", "5.7e-18"), ("out_p", "vss", "3.9553e-16"), ("out_p", floating, "3.8685e-16"),
+    ("rf", "vb_cg", "1.41356e-14"), ("rf", "vdd", "3.158e-17"), ("rf", "vss", "4.18137e-14"),
+    ("rf", floating, "2.63752e-14"), ("vb_cg", "vdd", "5.97e-17"), ("vb_cg", "vss", "1.0168e-15"),
+    ("vb_cg", floating, "9.0818e-16"), ("vdd", "vss", "3.1045e-16"), ("vdd", floating, "2.4574e-16"),
+    ("vss", floating, "3.73975e-14"),
+]
+netlist("wells_untied", "rapmix_micro", micro_ports, micro, untied, [f"Rfloat0 {floating} 0 1e15"])
+
+netlist("wells_truncated", "rapmix_micro", micro_ports, micro, tied[:6], end=False)
+garbled = list(tied)
+garbled[9] = ("rf", "vdd", "2.66134e-1.4")
+netlist("wells_garbled", "rapmix_micro", micro_ports, micro, garbled)
+
+# rapmix_quad cut to two fingers of each switch, capacitors as extracted
+quad_ports = ["out_p", "out_n", "lo_p", "lo_n", "vlo_cm", "gate_p", "gate_n", "x_p", "x_n", "vdd", "vss"]
+finger = "sky130_fd_pr__nfet_01v8_lvt ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15"
+switches = [("x_p", "gate_p", "out_p"), ("x_n", "gate_n", "out_p"), ("x_n", "gate_p", "out_n"), ("x_p", "gate_n", "out_n")]
+quad = [f"{drain} {gate} {source} {source} {finger}" for drain, gate, source in switches] * 2
+quad += ["gate_p lo_p sky130_fd_pr__cap_mim_m3_1 l=28 w=28", "gate_n lo_n sky130_fd_pr__cap_mim_m3_1 l=28 w=28"]
+quad_capacitors = [
+    ("gate_n", "out_n", "3.88165e-15"), ("gate_p", "out_p", "4.01665e-15"), ("out_n", "vdd", "1.76254e-14"),
+    ("out_n", "x_n", "1.64498e-14"), ("out_p", "vdd", "1.76254e-14"), ("out_p", "x_p", "1.64498e-14"),
+    ("vdd", "vss", "5.43781e-14"),
+]
+netlist("wells_two", "rapmix_quad", quad_ports, quad, quad_capacitors)
