@@ -47,8 +47,21 @@ xgf vb_loop vb_cg vss sky130_fd_pr__res_high_po w=0.35 l=39
 * rf ground of the input stage, 6 pF
 xgd vb_cg vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 
+* m2-density reference for the vlo_cm and vpark loops
+* fed from the core, not from the replica stack, whose current needs vlo_cm: taking
+* cg_foot here let the dc solution settle with vlo_cm and the stack both at zero
+xqn ref_mirror tia_gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5
++ ad=5.8 as=5.8 pd=42.9 ps=42.9
+xqp ref_mirror ref_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2
++ ad=2.9 as=2.9 pd=21.16 ps=21.16
+xqm lo_ref ref_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2
++ ad=2.9 as=2.9 pd=21.16 ps=21.16
+* 62 uA, near m2's current per micron
+xqd lo_ref lo_ref vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
++ ad=2.9 as=2.9 pd=21.16 ps=21.16
+
 * quad common-source replica and vlo_cm
-* the loop holds lo_foot at cg_foot, so vlo_cm = vgs(m2) + i x xlr + vgs(switch)
+* the loop holds lo_foot at lo_ref, so vlo_cm = vgs(m2) + i x xlr + vgs(switch)
 * and the gate bias current is sourced without droop. the pull-up may run
 * in triode, since vlo_cm comes within 10 mV of vdd at ss, 1.62 V and -40 C
 xlp vlo_cm lo_drive vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8
@@ -58,10 +71,10 @@ xls vlo_cm vlo_cm lo_source lo_source sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf
 + ad=5.8 as=5.8 pd=42.32 ps=42.32
 * 1.9 kohm, m1's vdsat plus 0.07 V, tracks id/gm of the core
 xlr lo_source lo_foot vss sky130_fd_pr__res_high_po w=1 l=4.86
-* a quarter of xg2
-xln lo_foot cg_foot vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3
+* one and a half xqd
+xln lo_foot lo_ref vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3
 + ad=4.35 as=4.35 pd=31.74 ps=31.74
-xla1 lo_drive cg_foot vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+xla1 lo_drive lo_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xla2 lo_mirror lo_foot vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -83,9 +96,9 @@ xks vpark vpark park_source park_source sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 
 + ad=2.9 as=2.9 pd=21.16 ps=21.16
 * xlr plus the lo-average offset, set by the testmode sweep
 xkr park_source park_foot vss sky130_fd_pr__res_high_po w=1 l=4.8
-xkn park_foot cg_foot vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3
+xkn park_foot lo_ref vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3
 + ad=4.35 as=4.35 pd=31.74 ps=31.74
-xka1 park_drive cg_foot vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+xka1 park_drive lo_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xka2 park_mirror park_foot vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -100,9 +100,8 @@ its part is listed in ``signoff/pending``.
      - Two bleeders pull the amplifier's first stage down while the input pair is off, so the
        output stage turns on. The startup bench starts every node of the mixer at 0 V and
        measures the output common mode, which must settle within 20 mV of vcm_ref in 10 µs.
-     - Project row tia_start (startup bench, figure tia_settle_us). Met at tt and ff_cold.
-       Pending at ss_hot and ss_cold, where the time goes to charging the board's 100 nF DC
-       block at rf, not to a latch
+     - Project row tia_start (startup bench, figure tia_settle_us), met at every corner with
+       the application's 100 pF coupling (DR14)
 
 The plan was revised for the corners, the mismatch rows and the drawn core, and read again
 against the specification. Cases DR12 to DR17 come from that reading, and DR18 to DR21 from
@@ -184,8 +183,122 @@ one more reviewer who read only the specification and the revised plan.
      - rapmix_top keeps, for each drawn well, the diode model's value less Magic's term.
      - Rows s11 and cg on the extracted core
    * - DR21
-     - The mismatch rows at tt and ss_cold never sample the vpark generator, which is clipped
-       there. The 20 µs startup record is too short for the 100 nF tester figure.
+     - The mismatch rows never sampled the vpark generator where it is generated. It is clipped
+       at the supply at both slow corners and generated at tt and ff_cold. The 20 µs startup
+       record is too short for the 100 nF tester figure.
      - low
-     - The mismatch rows also run at ff_cold. The tester-coupling run records 40 µs.
+     - The mismatch rows run at all four corners. The tester-coupling run records 40 µs.
      - Project rows testmode_mismatch and cg_mismatch; startup bench
+
+The released design was read again against its netlists, layout scripts, benches and documents,
+and the revised plan for matching and power-down by one more reviewer. Cases DR22 to DR35 and
+DR39 come from those readings. DR27 and DR36 to DR38 belong to the power-down mode and the
+quieter input stage, which are not built yet and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR22
+     - Mismatch sample 6 at ss_cold read S11 = −8.48 dB. Over ten samples the supply current
+       moved −21 to +27% and the conversion gain spanned 9.4 to 14.3 dB at ss_cold, because
+       the bias moved the whole input stage.
+     - high
+     - The bias was rebuilt from a mismatch table (design notes, Bias matching). The core runs
+       1 µm long and feeds its current, not a gate voltage, to a half-scale replica of the
+       switch, M1 and M2, whose loop sets vb_cg. Branch-current sigma 2.1 to 2.5% estimated.
+     - Project rows s11_mismatch, cg_mismatch, testmode_mismatch and cg_sigma, ten samples
+       at every corner
+   * - DR23
+     - The tester's 8.5 dB gain limit was not shown to guarantee 7 dB. ss_hot was never
+       sampled and the tester's own error and test condition were not stated.
+     - high
+     - The tester procedure states its condition (1.8 V, 27 C) and derives the gain limit
+       from the fall to the worst condition and the prediction error of each sample, with a
+       tolerance factor for ten samples and the tester's ratio error.
+     - ``make tester-limits`` (measure.limits), budget table in the tester procedure
+   * - DR24
+     - The 15 to 25 µA bias-copy window had no mismatch run behind it.
+     - medium
+     - The copy current is judged under ten samples at every corner against the window that
+       the tester uses, which comes from the same budget.
+     - Row ib_copy_ua with samples, rapmix_bias_core configuration
+   * - DR25
+     - The startup bench could not fail if the bias stayed at zero current.
+     - high
+     - measure.settle requires the settled value to reach a floor (10 mV on core_source, 0.5 V
+       on the IF common mode).
+     - pytest case settle_dead (flat record at leakage level must fail); row bias_start
+   * - DR26
+     - The noise estimate took the source noise at the simulation temperature and referred
+       both gains to the rf pin.
+     - medium
+     - F against the source at 290 K, both gains referred to the source EMF.
+     - nf bench; pytest case with pin-to-EMF ratios of 0.45 and 0.43
+   * - DR28
+     - IIP3 came from one level with no slope check.
+     - low
+     - A second run 3 dB lower. The figure is refused unless the IM3 slopes are 3 ± 0.5 and
+       the fundamental slopes 1 ± 0.1. The worse side is judged. Pin is the power at the rf pin.
+     - iip3 bench; pytest cases for the slopes
+   * - DR29
+     - measure.loop took the first unity-gain crossing and its test expected 73.8° where a later
+       crossing read about 51°.
+     - low
+     - The worst of all crossings, and the gain margin.
+     - tia_loop and bias_loop; the two-crossing test case now expects 50.8°
+   * - DR30
+     - No row judged done. measure.cg skipped a missing parked record silently. measure.loif
+       refused only an LO amplitude of exactly zero.
+     - low
+     - Row seq_done. measure.cg fails when the parked record it is given is missing.
+       measure.loif refuses an LO amplitude below 63 mV, a tenth of the expected level.
+     - Row seq_done; pytest cases in test_cg and test_loif
+   * - DR31
+     - LVS cannot see the deep n-well's tie to vdd. The bias mirror outputs used other finger
+       widths than the reference. Matched rows had one dummy at each end.
+     - low
+     - A test reads each drawn block's extracted netlist and requires every isolated well's
+       capacitance on vdd. The redrawn bias core uses one PMOS unit (20/4, 5 µm fingers) for
+       every mirror device, with two dummy fingers at each end of every matched row.
+     - tests/test_wells.py (case wells_untied must fail); row ib_copy_ua
+   * - DR32
+     - Stale documents, a sequencer area quoted from a run that does not print it, and wiring
+       totals that include well and MIM-plate terms.
+     - low
+     - Documents corrected. seq_flow prints the cell and tap areas. Wiring is given per
+       signal net.
+     - README, datasheet, this table; seq_flow figures; doc/wiring.py
+   * - DR33
+     - The model's gm came from a whole-mixer run, and its cubic term was unbounded on the
+       expansive side.
+     - low
+     - gm comes from an input-stage run with its drains held at the quad common-source level
+       under the LO. The cubic is bounded. The design notes say which run gives each
+       parameter.
+     - Row model_cg; test_model
+   * - DR34
+     - The testmode run of sample 9 at ff_cold reached its operating point only by ngspice's
+       transient fallback.
+     - low
+     - Examined on the redesigned bias, see the design notes (Mismatch runs).
+     - testmode at ff_cold, sample 9
+   * - DR35
+     - A 3% budget from 16 µm² amplifiers still left about 5.4%, and the gain moves 0.08 to
+       0.10 dB per percent, so a 0.3 dB sigma row would fail.
+     - high
+     - Mismatch table before sizing, every device sized to its share, a 4% budget and a 0.4 dB
+       row. The core left M2's density and the replica became a separate half-scale stack.
+     - Row cg_sigma; the mismatch table in the design notes
+   * - DR39
+     - The test-limit budget used figures that no bench produced and mixed coverages.
+     - medium
+     - The samples run at ss and ff at the test condition. Fall and error are taken per sample
+       and together, with one tolerance factor.
+     - ``make tester-limits``; the tester procedure's budget table
+

@@ -97,6 +97,34 @@ def figures(corners, drc_report, route_log):
     }
 
 
+def area_figures(text):
+    table = single(r"^Cell type report:\s+Count\s+Area\n(.*?^  Total .*?)$", text, "cell type table", re.MULTILINE | re.DOTALL)
+    rows = {}
+    for line in table.splitlines():
+        row = re.match(r"^  (\S.*?)\s+(\d+)\s+(\S+)$", line)
+        if not row:
+            raise FlowError(f"unreadable line in the cell type table: {line.strip()[:80]}")
+        if row[1] in rows:
+            raise FlowError(f"cell type table: {row[1]} twice")
+        rows[row[1]] = number(row[3], f"{row[1]} area")
+    if "Tap cell" not in rows:
+        raise FlowError("cell type table: no tap cell line")
+    total = rows.pop("Total")
+    if abs(sum(rows.values()) - total) > 0.01 * len(rows):
+        raise FlowError(f"cell type table: the lines add up to {sum(rows.values()):.2f} but the total is {total:.2f}")
+    taps = rows.pop("Tap cell")
+    cells = sum(area for name, area in rows.items() if name != "Fill cell")
+
+    # the filler takes every free site, so the table's total is the core area
+    design, percent = single(r"^Design area (\S+) um\^2 (\S+)% utilization\.$", text, "design area")
+    utilisation = 100 * (cells + taps) / total
+    if abs(number(design, "design area") - (cells + taps)) > 0.5 + 0.01 * len(rows):
+        raise FlowError(f"the design area {design} um^2 differs from the table's {cells + taps:.2f} um^2")
+    if abs(number(percent, "utilisation") - utilisation) > 0.5 + 1e-6:
+        raise FlowError(f"the utilisation {percent}% differs from the table's {utilisation:.2f}%")
+    return {"cell_area_um2": cells, "tap_area_um2": taps, "utilisation_pct": utilisation}
+
+
 def run(command, log, env, cwd):
     with open(log, "w") as stream:
         code = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, env=env, cwd=cwd).returncode
@@ -165,7 +193,8 @@ def measure():
 
     drc = read(Path(values["REPORTS_DIR"]) / "5_route_drc.rpt")
     log = read(Path(values["LOG_DIR"]) / "5_2_route.log")
-    return figures(corners, drc, log)
+    final = read(Path(values["LOG_DIR"]) / "6_report.log")
+    return {**figures(corners, drc, log), **area_figures(final)}
 
 
 def main():
@@ -177,6 +206,9 @@ def main():
     print(f"route_violations = {result['route_violations']}")
     print(f"setup_slack_ns = {result['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {result['hold_slack_ns']:.4f}")
+    print(f"cell_area_um2 = {result['cell_area_um2']:.2f}")
+    print(f"tap_area_um2 = {result['tap_area_um2']:.2f}")
+    print(f"utilisation_pct = {result['utilisation_pct']:.2f}")
     return 0
 
 

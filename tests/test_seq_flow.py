@@ -100,3 +100,60 @@ def test_missing_tool_prints_no_figure(tmp_path, monkeypatch, capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "not on PATH: make, yosys, openroad, klayout" in captured.err
+
+
+def area_text(folder):
+    return seq_flow.read(CASES / folder / "6_report.log")
+
+
+@pytest.mark.parametrize(
+    "folder, cells, taps, utilisation",
+    [("flow_area", 596.82, 37.54, 26.324), ("flow_area_dense", 1771.93, 37.54, 75.088)],
+)
+def test_area(folder, cells, taps, utilisation):
+    result = seq_flow.area_figures(area_text(folder))
+    assert result["cell_area_um2"] == pytest.approx(cells, abs=1e-6)
+    assert result["tap_area_um2"] == pytest.approx(taps, abs=1e-6)
+    assert result["utilisation_pct"] == pytest.approx(utilisation, abs=1e-3)
+
+
+@pytest.mark.parametrize(
+    "folder, message",
+    [
+        ("flow_area_truncated", "cell type table: 0 lines"),
+        ("flow_area_garbled", "'225.2.2' is not a number"),
+        ("flow_area_short", "add up to 2329.73 but the total is 2409.81"),
+        ("flow_area_no_tap", "no tap cell line"),
+        ("flow_area_unfilled", "utilisation 26% differs from the table's 100.00%"),
+    ],
+)
+def test_bad_area_reports_fail(folder, message):
+    with pytest.raises(FlowError, match=message):
+        seq_flow.area_figures(area_text(folder))
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("Design area 634 um^2 26% utilization.\n", "", "design area: 0 lines"),
+        ("Design area 634 um^2", "Design area 1268 um^2", "the design area 1268 um\\^2 differs"),
+        ("  Multi-Input", "  Tap cell                                 30      37.54\n  Multi-Input", "Tap cell twice"),
+        ("       1       3.75\n", "       1\n", "unreadable line in the cell type table: Inverter"),
+    ],
+)
+def test_changed_area_lines_fail(old, new, message):
+    text = area_text("flow_area")
+    assert old in text
+    with pytest.raises(FlowError, match=message):
+        seq_flow.area_figures(text.replace(old, new))
+
+
+def test_second_area_table_fails():
+    text = area_text("flow_area")
+    with pytest.raises(FlowError, match="cell type table: 2 lines"):
+        seq_flow.area_figures(text + text)
+
+
+def test_missing_area_report_fails(tmp_path):
+    with pytest.raises(FlowError, match="no such file"):
+        seq_flow.read(tmp_path / "6_report.log")

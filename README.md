@@ -74,7 +74,7 @@ Each drawn block has its own configuration of kind analog, judged by the same `m
 | rapmix_quad | 3412.3 | 404.8 | lo_gate_db, LO at the gates over the LO pins at 2.4 GHz (dB) | ≥ −2 | −1.27 | −1.17 | −1.15 | −1.42 |
 | rapmix_bias_core | 2285.8 | 294.8 | ib_copy_ua, copy current at sense in test step 1 (µA) | 15 to 25 | 22.77 | 23.71 | 16.44 | 21.03 |
 
-The planted faults are caught: `tests/faults/m2_width.patch` (M2 at a tenth of its width in the schematic and in the layout script) fails s11 at every corner, `tests/faults/quad_drain_swap.patch` (one quad drain on the wrong IF net in the layout script) fails lvs, `tests/faults/tia_feedback_length.patch` (the IF amplifier's feedback resistors 0.5 µm long instead of 3.5 µm) fails cg at every corner and moves the model bench's rt_ohm and both of its conversion gains, and `tests/faults/seq_skip_b.patch` (the sequencer steps from A_n straight to done) fails seq_bench. The drawn core is shown in doc/layout.png, made by `make plot` from the built layouts.
+The planted faults are caught. Three are entries of the main configuration, signoff/rapmix.toml: `tests/faults/m2_width.patch` (M2 at a tenth of its width in the schematic and in the layout script) fails s11 at every corner, `tests/faults/tia_feedback_length.patch` (the IF amplifier's feedback resistors 0.5 µm long instead of 3.5 µm) fails cg at every corner and moves the model bench's rt_ohm and both of its conversion gains, and `tests/faults/seq_skip_b.patch` (the sequencer steps from A_n straight to done) fails seq_bench. The fourth is an entry of signoff/rapmix_quad.toml: `tests/faults/quad_drain_swap.patch` (one quad drain on the wrong IF net in the layout script) fails lvs. The drawn core is shown in doc/layout.png, made by `make plot` from the built layouts.
 
 ## Commands
 
@@ -88,7 +88,7 @@ The tests, pytest on the measurement code and then the same sign-off:
 
 Both install the Python packages in `requirements.txt` (numpy, scipy, pytest) first, build the layouts with Magic, compile the sequencer for co-simulation with Verilator (ngspice's vlnggen script) and compile the Verilog-A model with OpenVAF. `.ci/run` also installs make, patch and g++ from Debian and runs `make test`. The plots and the model's long records need matplotlib, which `make plot` and `make model-records` install from `doc/requirements.txt`.
 
-`signoff` is a tool this project needs and does not contain. It must be on PATH, with ngspice 45, Magic, netgen, KLayout, Verilator, Icarus Verilog, OpenVAF, OpenROAD and Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` and the sky130A kit under `$PDK_ROOT`. Only a run whose last line reads `SIGNOFF PASS` is signed off. The keys without a colon in `signoff/pending` (the nf stretch row and the later LO balun) are the project's own list and gate nothing.
+`signoff` is a tool this project needs and does not contain. It must be on PATH, with ngspice 45, Magic, netgen, KLayout, Verilator, Icarus Verilog, OpenVAF, OpenROAD and Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` and the sky130A kit under `$PDK_ROOT`. Only a run whose last line reads `SIGNOFF PASS` is signed off. The keys without a colon in `signoff/pending` are the project's own list and gate nothing: the nf stretch row, the power-down mode, the redrawn input stage, the three leaves not yet drawn and the later LO balun.
 
 pytest keeps one listed miss (xfail): when a test-mode state change falls exactly on a measuring window's edge, the one time step that straddles it leaks into that window's amplitude. On the 10 µs steps of the stepped sources it was off by 0.02 mV against a 0.01 mV bound. On the sequencer's 6.4 µs steps the leak is 0.008 mV at most, so the case now passes (XPASS) and stays listed. The sequencer changes state 0.2 µs after each window ends.
 
@@ -98,11 +98,13 @@ While designing:
 |---|---|
 | `make sim-cg CORNER=ss_hot` | one bench at one corner |
 | `make layout` | the three layouts, into build/layout/ |
+| `make extract` | the three layouts extracted by `signoff extract` into build/extracted/, which tests/test_wells.py and doc/wiring.py read |
 | `make headroom` | operating points and margins at the four corners, on the schematic (the bench probes devices by name) |
 | `make crossings` | the shortest bench of each block at the crossings of the ranges, outside CI |
+| `make tester-limits` | the testmode bench with ten mismatch samples at tt, ss_hot, ss_cold, ff_cold and at the tester's condition for ss and ff, the bias copy with ten samples at the four corners, and measure.limits, which writes the tester's gain limit and bias-copy window into build/tester-limits/limits.md (outside CI, about 35 minutes on eight workers) |
 | `make cosim` | the sequencer compiled by Verilator for the testmode bench's d_cosim instance |
 | `make sim-seq_sim` | the sequencer's bench and reset test, printing failures and unknown_outputs |
-| `make sim-seq_flow` | the sequencer through the OpenROAD flow, printing route_violations and the worst slacks |
+| `make sim-seq_flow` | the sequencer through the OpenROAD flow, printing route_violations, the worst slacks and the cell and tap areas |
 | `make model` | the Verilog-A model compiled by OpenVAF into build/model/rapmix.osdi |
 | `make sim-model CORNER=ss_hot` | the model bench at one corner: block runs, fit, model run and the transistor reference |
 | `make model-records` | the model's long records at tt, their table in build/model/records and the three model plots in doc/ |
@@ -114,7 +116,7 @@ While designing:
 |---|---|
 | cells/ | One subcircuit a block, and rapmix_top with the wire load and well estimates |
 | layout/ | One Magic Tcl script a drawn block |
-| benches/ | ngspice decks, one a bench, the shared source and load rig, and the configurations for the headroom and crossings runs |
+| benches/ | ngspice decks, one a bench, the shared source and load rig, and the configurations for the headroom, crossings and tester-limit runs |
 | measure/ | Python measurements on numpy and scipy, run as the benches' post scripts |
 | signoff/ | Copy of the locked limits, the configurations and the pending list |
 | tests/ | pytest; cases/ for the project's own inputs, faults/ for planted bugs |
@@ -122,15 +124,15 @@ While designing:
 | rtl/ | The test sequencer rapmix_seq in SystemVerilog |
 | tb/ | The sequencer's Verilator bench, its Icarus reset test, the command bench that runs both, and the wrapper that the testmode bench co-simulates |
 | flow/ | The sequencer's OpenROAD flow configuration, constraints and the command bench that runs it |
-| doc/ | Datasheet, tester procedure, design review, design notes, plots and their scripts |
+| doc/ | Datasheet, tester procedure, design review, design notes, plots and their scripts, and wiring.py, which tabulates the extracted wiring by net |
 
 ## Test-mode scale factor
 
-The prediction's one constant k = 0.926 was fixed at tt on the extracted core as the conversion gain over the prediction without k. With k = 0.948 the testmode bench read `pred_err_db = 0.204` at tt, so k = 0.948 · 10^(−0.204/20). It is set once in `measure/testmode.py` and is not trimmed per part or per corner.
+The prediction's one constant k = 0.935 was fixed at tt on the extracted core with the matched bias, as the conversion gain over the prediction without k. With k = 0.926 the testmode bench read `pred_err_db = −0.083` at tt, so k = 0.926 · 10^(0.083/20). It is set once in `measure/testmode.py` and is not trimmed per part or per corner.
 
 ## Release run
 
-`signoff run signoff/NAME.toml --release`, run once for each configuration in the clean clone of this revision after `.ci/run`, ended with `SIGNOFF PASS rapmix_bias_core`, `SIGNOFF PASS rapmix_micro`, `SIGNOFF PASS rapmix_quad` and `SIGNOFF PASS rapmix` (spec 21 of 21 items, goals 1 of 1, faults 3 of 3). Its notes, stated plainly: rapmix_tia, rapmix_test and rapmix_bias_ref are simulated from their SPICE netlists with no layout; the stretch row nf is missed (15.10 to 15.60 dB against 15 dB); mismatch is not simulated in the three block configurations; density and antenna rules are not run on the drawn blocks; the figures of the command benches model, seq_sim and seq_flow are taken as printed; and in the testmode bench one operating point converged only by ngspice's transient fallback. That run is mismatch sample 9 at ff_cold, which reads a prediction error of −0.68 dB and a conversion gain of 12.44 dB, both inside the rows. Its settling was not examined further.
+`signoff run --release` was last run on the revision before the matched bias, where every configuration ended with SIGNOFF PASS. It was not run again on this revision, whose pending list is not empty (the nf stretch row and the parts of the plan not built yet), so a release run would end open.
 
 ## CI time
 

@@ -105,13 +105,13 @@ The test mode and the tester's readings are given in the Rapmix tester procedure
 
 ## Layout
 
-| Block | Area (µm²) | Wiring capacitance (fF) |
+| Block | Area (µm²) | Signal wiring (fF) |
 |---|---|---|
-| rapmix_micro | 669.1 | 203.9 |
-| rapmix_quad | 3412.3 | 404.8 |
-| rapmix_bias_core | 2285.8 | 294.8 |
+| rapmix_micro | 669.1 | 138.9 |
+| rapmix_quad | 3412.3 | 177.1 |
+| rapmix_bias_core | 5932.5 | 528.5 |
 
-Each drawn block passes DRC in the kit's KLayout deck and Magic's full rules and matches its schematic in netgen.
+Signal wiring is the extracted capacitance on each block's signal nets, each coupling counted once, without the isolated wells' area term, the capacitance between a MIM capacitor's plates and the capacitance between vdd and vss. The design notes give it net by net. Each drawn block passes DRC in the kit's KLayout deck and Magic's full rules and matches its schematic in netgen. Density and antenna rules are not run on the drawn blocks. rapmix_tia, rapmix_bias_ref and rapmix_test are not drawn yet.
 
 ![Drawn core](layout.png)
 

@@ -4,13 +4,23 @@
 
 Three blocks are drawn, each by one Magic Tcl script in layout/ that places the kit's device generators and wires them. `make layout` builds them into build/layout/. The IF amplifier, the test path and the bias replica loops (rapmix_bias_ref) stay schematic with estimated wire loads, as planned.
 
-| Block | Matching | Area (µm²) | Wiring (fF) | Isolated p-wells |
+| Block | Matching | Area (µm²) | Signal wiring (fF) | Isolated p-wells |
 |---|---|---|---|---|
-| rapmix_micro | M1 alone in its well, 40 fingers of 5 µm. M2 and M3 in one row of 5 µm finger pairs in ABBA order around each drain, a dummy finger at each end | 669.1 | 203.9 | one, 191.7 µm², 64.2 µm |
-| rapmix_quad | Each pair in its own well, 8 two-finger units a switch in ABBA order, dummies at the ends, pair b the mirror image of pair a | 3412.3 | 404.8 | two, 127.8 µm², 50.2 µm each |
-| rapmix_bias_core | PMOS mirror as 26 single fingers, common-centroid with dummies. Core pair 1:4 in 5 µm two-finger units, D B B A B B D. Output sinks interdigitated | 2285.8 | 294.8 | none |
+| rapmix_micro | M1 alone in its well, 40 fingers of 5 µm. M2 and M3 in one row of 5 µm finger pairs in ABBA order around each drain, a dummy finger at each end | 669.1 | 138.9 | one, 191.7 µm², 64.2 µm |
+| rapmix_quad | Each pair in its own well, 8 two-finger units a switch in ABBA order, dummies at the ends, pair b the mirror image of pair a | 3412.3 | 177.1 | two, 127.8 µm², 50.2 µm each |
+| rapmix_bias_core | PMOS mirror as 20 identical 20/4 units in four rows of five (xpa and xpb cross-quad about the centre, xoc and xot in the middle places, the 14 xrep units around them), two dummy fingers at each end of every row. Core pair as five 60/1 units B B A B B with a two-finger dummy at each end. Output sinks interdigitated | 5932.5 | 528.5 | none |
 
-Most of the micro's wiring capacitance is inside the fingered devices (about 128 fF on rf), and most of the quad's is the MIM plates' fringe (69 fF from each gate to its LO pin) and 14 fF between the two gate nets. Each drawn block is signed off in its own configuration of kind analog, with one row on that block alone from a bench that runs the whole mixer around it.
+Signal wiring is the capacitance that Magic extracts on the block's signal nets, each coupling counted once, without the isolated wells' area term, the capacitance between a MIM capacitor's own plates, and the capacitance between vdd and vss. `python3 doc/wiring.py build/extracted/CELL.spice` prints it net by net after `make extract`. The signal nets that the mixer's gain and match depend on carry:
+
+| Net | Block | Wiring (fF) | To vdd and vss (fF) | To other signal nets (fF) | Not counted: isolated well, MIM plates (fF) |
+|---|---|---|---|---|---|
+| rf | rapmix_micro | 101.0 | 41.8 | 59.2 | 26.6 well |
+| out_p, out_n | rapmix_micro | 47.2, 33.7 | 0.9, 28.1 | 46.3, 5.6 | |
+| out_p, out_n | rapmix_quad | 40.7 each | 0.0 | 40.7 | 17.6 well each |
+| x_p, x_n | rapmix_quad | 41.4, 41.3 | 1.2 | 40.2 | |
+| gate_p, gate_n | rapmix_quad | 41.2, 40.2 | 14.5, 13.6 | 26.7, 26.6 | 69.0 plates each |
+
+Most of the micro's wiring is inside the fingered devices, and the 69 fF between each quad gate and its LO pin, quoted before as wiring, is the coupling capacitor's own plate area. The bias core's largest net is mirror_gate (287 fF, 220 fF of it to the supplies), which only slows the start-up. Each drawn block is signed off in its own configuration of kind analog, with one row on that block alone from a bench that runs the whole mixer around it.
 
 ## Operating point and headroom
 
@@ -19,32 +29,32 @@ The table comes from the headroom bench (`make headroom`, which runs `signoff si
 | Node or device | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | Supply (V) | 1.80 | 1.62 | 1.62 | 1.98 |
-| Input node rf (V) | 0.733 | 0.730 | 0.781 | 0.690 |
-| vb_cg (V) | 1.476 | 1.445 | 1.562 | 1.448 |
-| Quad common source out_p (V) | 0.921 | 0.947 | 0.896 | 0.817 |
-| vlo_cm (V) | 1.566 | 1.605 | 1.613 | 1.420 |
-| vpark (V) | 1.602 | 1.609 | 1.613 | 1.447 |
-| IF amplifier input x_p (V) | 1.290 | 1.112 | 1.094 | 1.520 |
-| vcm_ref (V) | 1.339 | 1.156 | 1.128 | 1.541 |
-| Supply current (mA) | 3.44 | 3.61 | 2.34 | 2.88 |
-| M1 common gate | 0.098 at 0.76 mA | 0.096 at 0.81 mA | 0.048 at 0.54 mA | 0.061 at 0.60 mA |
-| M2 input diode | 0.661 | 0.629 | 0.726 | 0.647 |
-| M3 mirror | 0.843 at 0.87 mA | 0.840 at 0.89 mA | 0.837 at 0.58 mA | 0.767 at 0.69 mA |
-| Quad switch, pair a | 0.286 at 0.38 mA | 0.042 at 0.41 mA | 0.137 at 0.27 mA | 0.646 at 0.30 mA |
-| Quad switch, pair b | 0.289 at 0.44 mA | 0.045 at 0.45 mA | 0.139 at 0.29 mA | 0.650 at 0.35 mA |
-| PMOS input-current source | 0.364 at 0.66 mA | 0.329 at 0.74 mA | 0.414 at 0.46 mA | 0.342 at 0.56 mA |
-| IF amplifier input pair | 0.355 | 0.410 | 0.238 | 0.311 |
-| IF amplifier tail | 0.318 | 0.135 | 0.176 | 0.540 |
-| IF amplifier first-stage load | 0.674 | 0.493 | 0.886 | 0.773 |
-| IF amplifier output drive | 0.313 | 0.288 | 0.381 | 0.326 |
-| IF amplifier output sink | 1.165 | 0.923 | 1.011 | 1.409 |
-| CMFB pair | 0.498 | 0.632 | 0.337 | 0.390 |
-| CMFB tail | 0.298 | 0.093 | 0.159 | 0.510 |
-| Bias ib_tia sink | 0.587 at 48 µA | 0.497 at 50 µA | 0.339 at 35 µA | 0.719 at 43 µA |
+| Input node rf (V) | 0.727 | 0.723 | 0.780 | 0.698 |
+| vb_cg (V) | 1.466 | 1.431 | 1.560 | 1.463 |
+| Quad common source out_p (V) | 0.897 | 0.920 | 0.893 | 0.857 |
+| vlo_cm (V) | 1.534 | 1.565 | 1.609 | 1.472 |
+| vpark (V) | 1.569 | 1.606 | 1.612 | 1.502 |
+| IF amplifier input x_p (V) | 1.318 | 1.152 | 1.102 | 1.496 |
+| vcm_ref (V) | 1.332 | 1.147 | 1.120 | 1.519 |
+| Supply current (mA) | 3.87 | 4.04 | 2.77 | 4.02 |
+| M1 common gate | 0.082 at 0.70 mA | 0.081 at 0.73 mA | 0.047 at 0.53 mA | 0.090 at 0.71 mA |
+| M2 input diode | 0.657 | 0.625 | 0.725 | 0.653 |
+| M3 mirror | 0.822 at 0.79 mA | 0.816 at 0.80 mA | 0.835 at 0.57 mA | 0.804 at 0.85 mA |
+| Quad switch, pair a | 0.340 at 0.35 mA | 0.115 at 0.37 mA | 0.147 at 0.27 mA | 0.579 at 0.36 mA |
+| Quad switch, pair b | 0.343 at 0.39 mA | 0.118 at 0.40 mA | 0.148 at 0.29 mA | 0.584 at 0.42 mA |
+| PMOS input-current source | 0.332 at 0.70 mA | 0.284 at 0.78 mA | 0.403 at 0.49 mA | 0.356 at 0.68 mA |
+| IF amplifier input pair | 0.347 | 0.399 | 0.237 | 0.327 |
+| IF amplifier tail | 0.334 | 0.159 | 0.176 | 0.500 |
+| IF amplifier first-stage load | 0.653 | 0.465 | 0.877 | 0.767 |
+| IF amplifier output drive | 0.330 | 0.308 | 0.391 | 0.341 |
+| IF amplifier output sink | 1.152 | 0.908 | 0.999 | 1.375 |
+| CMFB pair | 0.519 | 0.656 | 0.356 | 0.453 |
+| CMFB tail | 0.283 | 0.076 | 0.146 | 0.468 |
+| Bias ib_tia sink | 0.578 at 50 µA | 0.486 at 53 µA | 0.332 at 37 µA | 0.696 at 51 µA |
 
-Every device on the signal path is saturated at every corner. The slow-cold corner is still the thin one: vlo_cm and vpark sit at the supply, vb_cg is 1.56 V, and M1 keeps 48 mV above saturation at 0.54 mA. The rows that depend on it (cg, s11, testmode) are met there, so the case is recorded here with these figures, against the architecture's vb_cg target of 1.45 V, and is not mended further. More room would need a lower vb_cg target, which costs M1's current at ss_hot.
+Every device on the signal path is saturated at every corner. The slow-cold corner is still the thin one: vlo_cm and vpark sit at the supply, vb_cg is 1.56 V, and M1 keeps 47 mV above saturation at 0.53 mA. The rows that depend on it (cg, s11, testmode) are met there, so the case is recorded here with these figures, against the architecture's vb_cg target of 1.45 V, and is not mended further. More room would need a lower vb_cg target, which costs M1's current at ss_hot.
 
-M3 carries 8 to 16% more than M2 (1.14 at tt, 1.10 at ss_hot, 1.08 at ss_cold, 1.16 at ff_cold) because its drain sits about 0.2 V higher on a 0.15 µm channel. The two branches then draw more on average than the PMOS sources give, and the difference flows in Rf, which puts x_p 50 mV below the output common mode at tt. A longer M2 and M3 would hold the ratio but lower gm2 and with it the input match, which S11 needs, so the effect is kept and recorded here against the review's 5% aim.
+M3 carries 8 to 19% more than M2 (1.13 at tt, 1.09 at ss_hot, 1.08 at ss_cold, 1.19 at ff_cold) because its drain sits about 0.2 V higher on a 0.15 µm channel. The two branches then draw more on average than the PMOS sources give, and the difference flows in Rf, which puts x_p 50 mV below the output common mode at tt. A longer M2 and M3 would hold the ratio but lower gm2 and with it the input match, which S11 needs, so the effect is kept and recorded here against the review's 5% aim.
 
 ## Park states
 
@@ -52,10 +62,10 @@ The same bench prints the quad common source and M1's drain voltage and current 
 
 | Corner | out_p under LO (V) | out_p parked (V) | M1 Vds under LO (V) | M1 Vds parked (V) | M1 under LO (mA) | M1 parked (mA) |
 |---|---|---|---|---|---|---|
-| tt | 1.060 | 0.915 | 0.326 | 0.183 | 0.820 | 0.762 |
-| ss_hot | 1.020 | 0.904 | 0.289 | 0.175 | 0.842 | 0.799 |
-| ss_cold | 1.012 | 0.867 | 0.229 | 0.087 | 0.593 | 0.525 |
-| ff_cold | 0.952 | 0.811 | 0.259 | 0.120 | 0.663 | 0.596 |
+| tt | 1.041 | 0.892 | 0.313 | 0.165 | 0.756 | 0.696 |
+| ss_hot | 1.028 | 0.910 | 0.304 | 0.187 | 0.774 | 0.730 |
+| ss_cold | 1.015 | 0.867 | 0.233 | 0.088 | 0.586 | 0.518 |
+| ff_cold | 0.988 | 0.852 | 0.287 | 0.153 | 0.772 | 0.709 |
 
 The park level's offset is the length of xkr in the bias cell. The testmode bench (schematic, k = 0.900 during the sweep) gave:
 
@@ -67,13 +77,55 @@ The park level's offset is the length of xkr in the bias cell. The testmode benc
 | 10 | 1.714 | 1.513 | +0.087 | +0.021 | −0.862 | −0.452 |
 | 12 | 1.768 | 1.546 | +0.295 |  |  | −0.213 |
 
-The slow corners are clipped and do not move with xkr, and ff_cold stays about 0.55 dB below tt at every length. With k refit at tt the errors at 6 µm become +0.46 (ss_hot), −0.42 (ss_cold) and −0.59 dB (ff_cold), the smallest worst case of the sweep, so xkr is 6 µm and k = 0.900 · 10^(0.447/20) = 0.948. With the core extracted the testmode bench then read +0.204 dB at tt, so k was fixed again there at 0.926, which gives 0.00 (tt), +0.66 (ss_hot), −0.27 (ss_cold) and −0.64 dB (ff_cold) in `make signoff`.
+The slow corners are clipped and do not move with xkr, and ff_cold stays about 0.55 dB below tt at every length. With k refit at tt the errors at 6 µm become +0.46 (ss_hot), −0.42 (ss_cold) and −0.59 dB (ff_cold), the smallest worst case of the sweep, so xkr is 6 µm and k = 0.900 · 10^(0.447/20) = 0.948. With the core extracted the testmode bench then read +0.204 dB at tt, so k was fixed again there at 0.926, which gives 0.00 (tt), +0.66 (ss_hot), −0.27 (ss_cold) and −0.64 dB (ff_cold) in `make signoff`. With the matched bias the testmode bench read −0.083 dB at tt, so k was fixed again there at 0.926 · 10^(0.083/20) = 0.935, and xkr was left at 6 µm (Bias matching, Mismatch runs).
 
-## Mismatch
+## Bias matching
 
-The rows testmode_mismatch and cg_mismatch judge ten fixed-seed mismatch samples of the testmode bench at tt, ss_cold and ff_cold, with the core extracted. The prediction error stays within −1.05 to +0.08 dB, and the conversion gain within 9.37 to 14.30 dB. The gain spread follows the supply current, which in the park states moves from 1.84 to 2.95 mA over the ss_cold samples: the constant-gm core sets its current from about 67 mV across xrc, so the threshold mismatch of its 0.15 µm pair moves the whole bias, and the input stage and IF amplifier follow it. The prediction follows the same shift, because the parked gain moves with it, so no sample misses either row. A larger voltage across xrc would narrow the spread but needs the core pair at another current density than M2, and is not done.
+The first extracted mismatch run moved the supply current by −21 to +27% and the conversion gain over 9.37 to 14.30 dB across ten samples at ss_cold, and one sample missed S11. The test mode tracked every sample, so the bias, not the signal path, moved. Before any device was resized, a 1 mV source was put in series with the gate of each device of both bias leaves and the input stage, one at a time, in a design copy of the schematic at the operating point with the LO at rest, and the change of M1's current was read. Each sensitivity times the device's threshold sigma gives its share of the branch current's sigma. The kit's vth0 term alone (3.36 mV·µm for an nfet, 5.86 mV·µm for a pfet) understates the spread, so the table also gives σ(Vgs) at a fixed current from forty-instance sampled runs of single diodes, which is 4.7 mV·µm for a 0.15 to 0.25 µm nfet, 3.7 mV·µm for a longer nfet and 6.0 mV·µm for a pfet, and the branch sigma uses those. The previous bias gave:
 
+| Device | Type, W/L (µm) | σ(Vth) kit vth0 (mV) | σ(Vgs) sampled (mV) | Sensitivity tt, ss_cold (%/mV) | Branch σ tt, ss_cold (%) | Share at ss_cold |
+|---|---|---|---|---|---|---|
+| xma | nfet 10/0.15 | 2.74 | 3.84 | -2.95, -3.49 | 11.32, 13.41 | 62% |
+| xga4 | pfet 1/1 | 5.86 | 6.00 | +0.68, +0.80 | 4.08, 4.82 | 8% |
+| xga3 | pfet 1/1 | 5.86 | 6.00 | -0.67, -0.79 | 4.02, 4.74 | 8% |
+| xpb | pfet 40/0.5 | 1.31 | 1.34 | +2.21, +2.67 | 2.97, 3.58 | 4% |
+| xpa | pfet 40/0.5 | 1.31 | 1.34 | -2.19, -2.66 | 2.94, 3.56 | 4% |
+| xmb | nfet 40/0.15 | 1.37 | 1.92 | +1.44, +1.68 | 2.77, 3.23 | 4% |
+| xg2 | nfet 12/0.15 | 2.50 | 3.50 | +0.74, +0.87 | 2.58, 3.05 | 3% |
+| xga1 | nfet 1/2 | 2.38 | 2.62 | +0.87, +1.02 | 2.28, 2.67 | 2% |
+| xga2 | nfet 1/2 | 2.38 | 2.62 | -0.85, -1.00 | 2.23, 2.61 | 2% |
+| xg1 | nfet 20/0.25 | 1.50 | 2.10 | -0.77, -0.90 | 1.62, 1.89 | 1% |
+| all others | | | | | 1.24, 1.41 | 1% |
+| total (root sum of squares) | | | | | 14.4, 17.0 | |
 
+The estimate of 14.4% at tt and 17.0% at ss_cold agrees with the sampled spread (σ about 15% at ss_cold). xma dominates because its gate was also the reference that the vb_cg loop copied into an M2-density replica, so its offset moved both the core current and the replica's gate. The replica loops' 1 µm amplifier loads came next.
+
+The bias was rebuilt to its shares, within the 4% budget:
+
+- The constant-gm core runs at M2's current per square but 1 µm long (xma 60/1, xmb four more of the same) at 50 µA a side, so its pair offset is 0.5 mV where it was 3.8 mV. Its mirror is built from one PMOS unit, 20/4 in 5 µm fingers at 25 µA, two units a side. The core amplifier uses 2/4 and 2/2 devices.
+- The core's current, not core_gate's voltage, goes to the replica. Fourteen PMOS units feed 350 µA (ib_rep) into a half-scale copy of the input stage in rapmix_bias_ref: an 80 µm switch replica with its gate on vlo_cm, M1's replica (100/0.25) and M2's replica (60/0.15) as a diode. The loop amplifier holds the top of that stack at vcm_ref by moving M1's replica gate, so the stack takes the forced current, and the amplifier's offset only moves the stack's top node, where the switch replica makes it harmless.
+- The vlo_cm and vpark loops take their M2-density reference from a separate diode (xqd) fed from the core through tia_gate.
+
+The same table on the new bias:
+
+| Device | Type, W/L (µm) | σ(Vth) kit vth0 (mV) | σ(Vgs) sampled (mV) | Sensitivity tt, ss_cold (%/mV) | Branch σ tt, ss_cold (%) | Share at ss_cold |
+|---|---|---|---|---|---|---|
+| xg2 | nfet 60/0.15 | 1.12 | 1.57 | -0.79, -0.97 | 1.23, 1.51 | 37% |
+| xm2 | nfet 120/0.15 | 0.79 | 1.11 | +0.80, +0.98 | 0.89, 1.09 | 19% |
+| xma | nfet 60/1 | 0.43 | 0.48 | -1.68, -1.99 | 0.80, 0.95 | 15% |
+| xg1 | nfet 100/0.25 | 0.67 | 0.94 | -0.78, -0.92 | 0.73, 0.87 | 12% |
+| xm1 | nfet 200/0.25 | 0.48 | 0.66 | +0.78, +0.93 | 0.52, 0.62 | 6% |
+| xpb (2 units) | pfet 20/4 | 0.66 | 0.67 | +0.49, +0.63 | 0.46, 0.60 | 6% |
+| xmb (4 units) | nfet 60/1 | 0.43 | 0.48 | +0.42, +0.50 | 0.40, 0.48 | 4% |
+| xpa (2 units) | pfet 20/4 | 0.66 | 0.67 | -0.24, -0.31 | 0.23, 0.29 | 1% |
+| all others | | | | | 0.13, 0.17 | 0% |
+| total (root sum of squares) | | | | | 2.1, 2.5 | |
+
+The estimate is 2.1% at tt, 1.7% at ss_hot, 2.5% at ss_cold and 2.5% at ff_cold. The largest shares are now M2's replica and M2 itself, which only more replica current or a larger input stage would lower. Ten sampled operating points of the schematic gave a branch sigma of 1.9% (tt), 1.7% (ss_hot), 2.2% (ss_cold) and 2.2% (ff_cold), in line with the estimate. The sensitivity runs are design copies in build/ and are not part of the sign-off. The core now runs 2 × 50 µA where it ran 2 × 58 µA, but the replica takes 350 µA where it took 70 µA and the replica loop's output stage 100 µA, so the supply current at ff, 1.8 V and 27 C rises from 4.08 to 4.74 mA (idd bench), inside the 5 mA budget.
+
+The replica loop has a forced current into a high-impedance node, so its plant has a large gain. A 3 kΩ and 20 pF series load on that node (xrl, xra) gives the plant a zero near 2.7 MHz, the two-stage amplifier has 3.3 pF of Miller capacitance, and its output stage runs at 100 µA. The bias_loop bench breaks the loop across a 1 kΩ resistor ahead of M1's replica gate (xrg) and reads the return ratio. Its row bias_pm (at least 45°) is the project's own.
+
+MISMATCH_RUNS
 
 ## Noise
 
@@ -91,24 +143,19 @@ The nf bench with the quad parked, at tt on the schematic, with each generator's
 | Feedback resistors (both) | 4.6% |
 | vb_cg filter resistor | 0.2% |
 
-The filter between the vb_cg loop and M1's gate took the loop from 79% of the parked output noise to under 1%. The stretch row nf (at most 15 dB) then reads 15.0 dB at tt on the schematic, and 15.10 to 15.60 dB over the corners with the core extracted (`make signoff`). M3's drain noise current passes through the parked switch into the IF amplifier without any division.
+The filter between the vb_cg loop and M1's gate took the loop from 79% of the parked output noise to under 1%. M3's drain noise current passes through the parked switch into the IF amplifier without any division.
+
+The estimate first took the source's noise at the simulation temperature and referred both gains to the rf pin, and read 15.10 to 15.60 dB over the corners. measure.nf now takes the noise factor against the source resistor at 290 K, F = 1 + (v_n,in² − 4kT_sim·Rs)/(4kT0·Rs), where v_n,in is ngspice's input-referred density, which is referred to the source EMF (checked with a noiseless 50 Ω load, which reads exactly √(4kT·50)), and it refers both the parked gain and the conversion gain to the EMF node rf_src. With the matched bias on the extracted core the nf bench reads 15.71 dB at tt, 17.57 dB at ss_hot, 14.85 dB at ss_cold and 15.06 dB at ff_cold (`signoff sim` of this revision's circuits), so the stretch row is missed at three corners and stays in signoff/pending. The noise contributors and the attempts at the row belong to the quieter input stage, which is not built yet.
 
 ## Behavioural model
 
 The Verilog-A model (model/rapmix.va, compiled by OpenVAF) holds the input match as rin ‖ cin, the LO port as rlo ‖ clo, the input stage's transconductance gm with a cubic term a3 and a pole fin, the quad common-source pole fcs, the commutation tanh(klo · v_lo / vsw), and the IF amplifier as a two-pole transimpedance rt (fif, qif) with a tanh output swing vsat and an output resistance rout. It has no event functions, because OpenVAF is continuous-time only.
 
-The model bench (model/bench.py) takes every parameter from block runs at the corner being judged and none from the conversion gain. rin, cin, the LO port and the gate-to-pin LO ratio come from .ac runs with the LO at rest. The quad pole comes from the park-state admittance at the common source, and vsw from a least-squares tanh fit of the quad's current split against the gate voltage under a 50 MHz LO. rt, fif, qif and rout come from .ac runs with current injected at the amplifier's input and output, and vsat from the amplifier's own third-order product in a park-state two-tone run. gm and a3 come from a two-tone run at −25 dBm under the real LO, gm as the RF current into the quad read by ammeters. gm is taken under the LO because the quad common source, which is M1's drain, sits about 0.1 V higher than at LO rest, and that raises the gain by 0.2 to 0.6 dB. With gm from the LO-at-rest .ac the error reached −0.67 dB at ff_cold. The bench then runs the model and one transistor transient under the cg bench's conditions and prints cg_err_db.
+The model bench (model/bench.py) takes its parameters from runs at the corner being judged and none from the conversion gain. rin, cin, the LO port and the gate-to-pin LO ratio come from .ac runs with the LO at rest. vsw comes from a least-squares tanh fit of the quad's current split against the gate voltage under a 50 MHz LO. rt, fif, qif and rout come from .ac runs with current injected at the amplifier's input and output, and vsat from the amplifier's own third-order product in a park-state two-tone run. gm and the input pole fin come from a run of the input stage alone, with its drains held by bench sources at the quad common-source level that a 40 ns whole-mixer transient under the LO gives (the fit stops if the two halves of that record differ by more than 2 mV). Because the held stage has no loss at its common source, a park-state .ac run of the quad with current fed into out_p and out_n gives the share that reaches the switch channels (kcs) and its pole (fcs).
 
-| Figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| cg_err_db | +0.006 | +0.312 | +0.118 | −0.007 |
-| model and transistor cg (dB) | 12.82, 12.81 | 12.18, 11.87 | 12.22, 12.11 | 12.14, 12.14 |
-| rin_ohm, cin_ff | 41.2, 639 | 48.6, 646 | 48.8, 660 | 40.0, 639 |
-| vsw_mv | 131.7 | 196.9 | 108.3 | 103.9 |
-| gm_ms | 25.6 | 21.7 | 22.3 | 27.8 |
-| rt_ohm, fif_mhz | 306.9, 233 | 371.9, 182 | 343.6, 186 | 255.5, 281 |
+a3 is the one parameter taken from the whole mixer. The mixer's third-order product comes mostly from the quad and the IF amplifier under the LO, which no block run holds, so a3 is solved from a two-tone run of the transistors under the real LO (2.44 and 2.46 GHz, −25 dBm) with every other parameter fixed, matching the model's IIP3 to the transistors'. It is bounded at +9 /V² on its expansive side, because the polynomial keeps expanding and at +9 /V² it already lifts the stage gain by 0.25 dB at the pin swing of the 1 dB compression point. The bench prints which run gives each parameter. It then runs the model and one transistor transient under the cg bench's conditions and prints cg_err_db.
 
-These figures are from `signoff sim signoff/rapmix.toml model` at the four corners on the extracted core. The largest error is +0.31 dB at ss_hot, where the transistors lose about 0.3 dB more in the quad than tanh commutation and the park-state pole predict, most likely because the switches enter triode at the LO peak. The mixer's third-order product sits about 100 degrees from the in-phase position, which no memoryless cubic can hold, so a3 is fitted to its magnitude only. a3 comes out positive at both slow corners, where the park-state vsat predicts more distortion than the mixer shows under the LO. The model's IIP3 at tt is −4.54 dBm against the iip3 bench's −4.84 dBm on the transistors.
+MODEL_TABLE
 
 The planted fault tests/faults/tia_feedback_length.patch draws the feedback resistors 0.5 µm long instead of 3.5 µm. The model bench's rt_ohm falls from 306.9 to 110.6 Ω and both conversion gains fall to 4.0 dB at tt, while cg_err_db stays at +0.003 dB because the fit follows the circuit. Row cg catches it at every corner (3.2 to 4.0 dB).
 
@@ -198,3 +245,24 @@ The first fit took the input stage's transconductance from an .ac run with the L
 ### Synthesis recoded the step register
 
 Yosys's FSM pass recoded rapmix_seq's 3-bit step register as one-hot (13 registers), which drops the RTL's return from the undefined code to idle. The flow now synthesises with -nofsm, which keeps the binary code and gives 9 registers.
+
+### Replica loop oscillated at its forced node
+
+The first cut of the new replica loop fed ib_rep into the top of the stack and let the amplifier hold that node at vcm_ref with nothing else on it. The node's impedance is the PMOS source's output resistance in parallel with a cascode, so the plant had a gain of several hundred and a pole near 1 MHz, and the loop oscillated at the 1 MHz test tone's level (0.68 V peak to peak on the node, 0.33 V on vcm_ref). A resistor, and later a resistor and capacitor in series, on that node brought the plant's gain down above a few MHz, and the amplifier got a larger Miller capacitor and a 100 µA output stage (bias_loop, 54 to 63° of phase margin).
+
+### Replica loop pulled vcm_ref
+
+The first stabilising resistor went from the stack's top to vcm_ref. The loop holds that node at vcm_ref plus the amplifier's offset, so the offset drove a current into vcm_ref's 36 kΩ divider, 18 times the offset in volts. vcm_ref sat 60 to 80 mV low, moved with every mismatch sample, and three samples at ss_cold missed testmode_mismatch (−4.66 dB at worst) because the sense mux passed the IF outputs poorly at that common mode. The resistor now ends on a 20 pF MIM to vss (xra), so it carries no direct current.
+
+### vlo_cm and the replica stack could both rest at zero
+
+The vlo_cm and vpark loops first took their M2-density reference from the replica's diode (cg_foot). That stack only conducts once vlo_cm is up, so an operating point with vlo_cm, the stack and the reference all at zero also satisfied the circuit. The cg bench's parked run at ss_cold, which starts from an operating point with the quad parked, settled there (vlo_cm 14 mV, parked gain −128 dB), and the startup bench's IF settling took 9.5 µs at ss_cold. The two loops now take their reference from a separate diode (xqd) fed from the core through tia_gate, and the same runs read 16.25 dB and 2.5 µs.
+
+### Start-up device too weak for the long core
+
+With the core pair at 1 µm, core_gate sits at 0.69 V at ss_cold, near the threshold of the 2/0.15 device that turns the start-up pull-down off. The start node then stayed partly high and the start-up path took current from the running core: the sensitivity run gave the branch current −0.55% per mV of that device's offset at ss_cold. It is now 8/0.15.
+
+### Loop break at the amplifier's input read an inverted return ratio
+
+A first bias_loop bench broke the replica loop at the amplifier's input (ahead of the gate that senses the stack's top). At tt it read a return ratio of −8 × 10⁵ at DC with its phase rising towards −95° by 10 kHz, which measure.loop refuses, while ss_hot, ss_cold and ff_cold read positive ratios and a transient at tt with the 1 MHz test tone stayed quiet. The cause was not found. The break now sits ahead of M1's replica gate (xrg), where every corner reads a positive return ratio.
+
