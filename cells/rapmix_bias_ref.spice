@@ -1,7 +1,7 @@
 .subckt rapmix_bias_ref vb_cg vlo_cm vpark vcm_ref ib_rep tia_gate vdd vss
 
 * input stage replica and vb_cg
-* ib_rep is forced through a half-scale switch, m1 and m2, and the loop moves m1's gate
+* ib_rep is forced through a scaled copy of the switch, m1 and m2, and the loop moves m1's gate
 * until the stack takes all of it, so the loop amplifier's offset only moves rep_top
 * xrl and xra load rep_top above 2.7 MHz only, which takes the loop's phase back up
 * before it crosses. a resistor to vcm_ref would carry the amplifier's offset into
@@ -9,17 +9,19 @@
 xrl ib_rep rep_ac vss sky130_fd_pr__res_high_po w=0.5 l=4.5
 * 20 pF
 xra rep_ac vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-* switch at its lo-rest density, 350 uA in 80 um
-xgs ib_rep vlo_cm cg_drain cg_drain sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16
-+ ad=23.2 as=23.2 pd=169.28 ps=169.28
-* m1 at i/2, body on its source as in the mixer
+* switch at its lo-rest density
+xgs ib_rep vlo_cm cg_drain cg_drain sky130_fd_pr__nfet_01v8_lvt w=83.2 l=0.15 nf=16
++ ad=24.128 as=24.128 pd=175.68 ps=175.68
+* the stack is 4% wider than half the input stage, which sets the branch at 1.92 ib_rep
+* and holds rin above 35 ohm at ff_cold
+* m1's replica, body on its source as in the mixer
 * the bias_loop bench breaks the loop across xrg, 1 kohm
 xrg vb_loop vb_gate vss sky130_fd_pr__res_high_po w=0.5 l=1.5
-xg1 cg_drain vb_gate cg_foot cg_foot sky130_fd_pr__nfet_01v8 w=100 l=0.25 nf=20
-+ ad=29.0 as=29.0 pd=211.6 ps=211.6
-* m2 at i/2, diode as in the mixer
-xg2 cg_foot cg_foot vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12
-+ ad=17.4 as=17.4 pd=126.96 ps=126.96
+xg1 cg_drain vb_gate cg_foot cg_foot sky130_fd_pr__nfet_01v8 w=104 l=0.25 nf=20
++ ad=30.16 as=30.16 pd=219.6 ps=219.6
+* m2's replica, diode as in the mixer
+xg2 cg_foot cg_foot vss vss sky130_fd_pr__nfet_01v8 w=62.4 l=0.15 nf=12
++ ad=18.096 as=18.096 pd=131.76 ps=131.76
 * loop amplifier, rep_top against vcm_ref, 3 uA tail
 xga1 cg_mirror vcm_ref cg_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58

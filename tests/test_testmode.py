@@ -47,7 +47,7 @@ def test_known_prediction(tmp_path, capsys):
 
 
 def test_scale_is_fixed():
-    assert testmode.SCALE == pytest.approx(0.935, abs=1e-9)
+    assert testmode.SCALE == pytest.approx(0.933, abs=1e-9)
 
 
 @pytest.mark.xfail(

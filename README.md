@@ -128,7 +128,7 @@ While designing:
 
 ## Test-mode scale factor
 
-The prediction's one constant k = 0.935 was fixed at tt on the extracted core with the matched bias, as the conversion gain over the prediction without k. With k = 0.926 the testmode bench read `pred_err_db = −0.083` at tt, so k = 0.926 · 10^(0.083/20). It is set once in `measure/testmode.py` and is not trimmed per part or per corner.
+The prediction's one constant k = 0.933 was fixed at tt on the extracted core with the matched bias, as the conversion gain over the prediction without k. With k = 0.935 the testmode bench read `pred_err_db = 0.017` at tt, so k = 0.935 · 10^(−0.017/20). It is set once in `measure/testmode.py` and is not trimmed per part or per corner.
 
 ## Release run
 

@@ -92,7 +92,7 @@ IIP3 against tone spacing reads −4.28, −4.31, −4.46, −4.54, −4.67 and 
 
 ## Test mode and sequencer
 
-The test mode and the tester's readings are given in the Rapmix tester procedure. The prediction is CG_pred = k · (2/π) · ((A_p − A_n) − (B_p − B_n)) / (2 · V_rf) with k = 0.926, and a part passes at 20·log10(CG_pred) ≥ 8.5 dB.
+The test mode and the tester's readings are given in the Rapmix tester procedure. The prediction is CG_pred = k · (2/π) · ((A_p − A_n) − (B_p − B_n)) / (2 · V_rf) with k = 0.933, and a part passes at the gain limit of the tester procedure.
 
 | Parameter | Value | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|
@@ -101,7 +101,8 @@ The test mode and the tester's readings are given in the Rapmix tester procedure
 | Routing violations | 0 |  | 0 | routed layout | seq_flow |
 | Worst setup slack at 20 ns, slow and fast corners, 5% derate | 5.14 | ns | ≥ 0 | routed layout | seq_flow |
 | Worst hold slack, slow and fast corners, 5% derate | 0.26 | ns | ≥ 0 | routed layout | seq_flow |
-| Standard-cell area, sky130_fd_sc_hd | 597 | µm² |  | routed layout | seq_flow |
+| Standard-cell area, sky130_fd_sc_hd, without tap cells | 596.8 | µm² |  | routed layout | seq_flow |
+| Tap-cell area | 37.5 | µm² |  | routed layout | seq_flow |
 
 ## Layout
 

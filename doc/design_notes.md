@@ -77,7 +77,7 @@ The park level's offset is the length of xkr in the bias cell. The testmode benc
 | 10 | 1.714 | 1.513 | +0.087 | +0.021 | −0.862 | −0.452 |
 | 12 | 1.768 | 1.546 | +0.295 |  |  | −0.213 |
 
-The slow corners are clipped and do not move with xkr, and ff_cold stays about 0.55 dB below tt at every length. With k refit at tt the errors at 6 µm become +0.46 (ss_hot), −0.42 (ss_cold) and −0.59 dB (ff_cold), the smallest worst case of the sweep, so xkr is 6 µm and k = 0.900 · 10^(0.447/20) = 0.948. With the core extracted the testmode bench then read +0.204 dB at tt, so k was fixed again there at 0.926, which gives 0.00 (tt), +0.66 (ss_hot), −0.27 (ss_cold) and −0.64 dB (ff_cold) in `make signoff`. With the matched bias the testmode bench read −0.083 dB at tt, so k was fixed again there at 0.926 · 10^(0.083/20) = 0.935, and xkr was left at 6 µm (Bias matching, Mismatch runs).
+The slow corners are clipped and do not move with xkr, and ff_cold stays about 0.55 dB below tt at every length. With k refit at tt the errors at 6 µm become +0.46 (ss_hot), −0.42 (ss_cold) and −0.59 dB (ff_cold), the smallest worst case of the sweep, so xkr is 6 µm and k = 0.900 · 10^(0.447/20) = 0.948. With the core extracted the testmode bench then read +0.204 dB at tt, so k was fixed again there at 0.926, which gives 0.00 (tt), +0.66 (ss_hot), −0.27 (ss_cold) and −0.64 dB (ff_cold) in `make signoff`. With the matched bias the testmode bench read −0.083 dB at tt, so k was set to 0.935. After the replica stack was widened by 4% (design failures, Input match low at ff_cold) it read +0.017 dB, so k was fixed again at 0.935 · 10^(−0.017/20) = 0.933. xkr was left at 6 µm.
 
 ## Bias matching
 
@@ -103,7 +103,7 @@ The estimate of 14.4% at tt and 17.0% at ss_cold agrees with the sampled spread 
 The bias was rebuilt to its shares, within the 4% budget:
 
 - The constant-gm core runs at M2's current per square but 1 µm long (xma 60/1, xmb four more of the same) at 50 µA a side, so its pair offset is 0.5 mV where it was 3.8 mV. Its mirror is built from one PMOS unit, 20/4 in 5 µm fingers at 25 µA, two units a side. The core amplifier uses 2/4 and 2/2 devices.
-- The core's current, not core_gate's voltage, goes to the replica. Fourteen PMOS units feed 350 µA (ib_rep) into a half-scale copy of the input stage in rapmix_bias_ref: an 80 µm switch replica with its gate on vlo_cm, M1's replica (100/0.25) and M2's replica (60/0.15) as a diode. The loop amplifier holds the top of that stack at vcm_ref by moving M1's replica gate, so the stack takes the forced current, and the amplifier's offset only moves the stack's top node, where the switch replica makes it harmless.
+- The core's current, not core_gate's voltage, goes to the replica. Fourteen PMOS units feed 350 µA (ib_rep) into a copy of the input stage in rapmix_bias_ref at 1/1.92 of its size: an 83.2 µm switch replica with its gate on vlo_cm, M1's replica (104/0.25) and M2's replica (62.4/0.15) as a diode. The sensitivity table below was taken with the stack at exactly half scale (80, 100/0.25, 60/0.15), before it was widened by 4%. The loop amplifier holds the top of that stack at vcm_ref by moving M1's replica gate, so the stack takes the forced current, and the amplifier's offset only moves the stack's top node, where the switch replica makes it harmless.
 - The vlo_cm and vpark loops take their M2-density reference from a separate diode (xqd) fed from the core through tia_gate.
 
 The same table on the new bias:
@@ -121,7 +121,7 @@ The same table on the new bias:
 | all others | | | | | 0.13, 0.17 | 0% |
 | total (root sum of squares) | | | | | 2.1, 2.5 | |
 
-The estimate is 2.1% at tt, 1.7% at ss_hot, 2.5% at ss_cold and 2.5% at ff_cold. The largest shares are now M2's replica and M2 itself, which only more replica current or a larger input stage would lower. Ten sampled operating points of the schematic gave a branch sigma of 1.9% (tt), 1.7% (ss_hot), 2.2% (ss_cold) and 2.2% (ff_cold), in line with the estimate. The sensitivity runs are design copies in build/ and are not part of the sign-off. The core now runs 2 × 50 µA where it ran 2 × 58 µA, but the replica takes 350 µA where it took 70 µA and the replica loop's output stage 100 µA, so the supply current at ff, 1.8 V and 27 C rises from 4.08 to 4.74 mA (idd bench), inside the 5 mA budget.
+The estimate is 2.1% at tt, 1.7% at ss_hot, 2.5% at ss_cold and 2.5% at ff_cold. The largest shares are now M2's replica and M2 itself, which only more replica current or a larger input stage would lower. Ten sampled operating points of the schematic, run from a design deck while the bias was being sized, gave a branch sigma of 1.9% (tt), 1.7% (ss_hot), 2.2% (ss_cold) and 2.2% (ff_cold), in line with the estimate. The sensitivity runs are design copies in build/ and are not part of the sign-off. The core now runs 2 × 50 µA where it ran 2 × 58 µA, but the replica takes 350 µA where it took 70 µA and the replica loop's output stage 100 µA, so the supply current at ff, 1.8 V and 27 C rises from 4.08 to about 4.9 mA (idd bench), inside the 5 mA budget.
 
 The replica loop has a forced current into a high-impedance node, so its plant has a large gain. A 3 kΩ and 20 pF series load on that node (xrl, xra) gives the plant a zero near 2.7 MHz, the two-stage amplifier has 3.3 pF of Miller capacitance, and its output stage runs at 100 µA. The bias_loop bench breaks the loop across a 1 kΩ resistor ahead of M1's replica gate (xrg) and reads the return ratio. Its row bias_pm (at least 45°) is the project's own.
 
@@ -167,7 +167,7 @@ The Icarus reset test (tb/rapmix_seq_reset_tb.sv) gives each case its own sequen
 
 ## Sequencer flow
 
-rapmix_seq goes through the stock OpenROAD flow on sky130_fd_sc_hd in one command bench, seq_flow, which runs the flow in its own folder on two cores and then times the routed layout one corner at a time. Yosys reads the RTL through its slang front end, and synthesis keeps the binary step code (no FSM recoding), so an undefined code still returns to idle. The flow repairs setup and hold at the slow corner (ss, 100 C, 1.60 V) and the fast corner (ff, −40 C, 1.95 V) together, with a hold margin of 0.1 ns. The constraints clock tck at 20 ns and give test, rst_n and every output 6 ns, which is 30% of the period, counted from the registers' mean clock arrival, with 0 ns for hold, 1 ns input edges, 50 fF on each output and a 5% early and late derate. Because the port budgets follow the clock tree, the flow reads the constraints again after building the tree and before its timing repair. The timing report extracts the final layout with the kit's maximum RC rules at the slow corner and its minimum rules at the fast one. The layout holds 60 cells and 30 tap cells in a 60 × 60 µm die, 597 µm² of cells at 26% of the core. The worst setup path runs from test through the output gating to mux[1] and pays both port budgets. The worst hold path runs from test to the step register.
+rapmix_seq goes through the stock OpenROAD flow on sky130_fd_sc_hd in one command bench, seq_flow, which runs the flow in its own folder on two cores and then times the routed layout one corner at a time. Yosys reads the RTL through its slang front end, and synthesis keeps the binary step code (no FSM recoding), so an undefined code still returns to idle. The flow repairs setup and hold at the slow corner (ss, 100 C, 1.60 V) and the fast corner (ff, −40 C, 1.95 V) together, with a hold margin of 0.1 ns. The constraints clock tck at 20 ns and give test, rst_n and every output 6 ns, which is 30% of the period, counted from the registers' mean clock arrival, with 0 ns for hold, 1 ns input edges, 50 fF on each output and a 5% early and late derate. Because the port budgets follow the clock tree, the flow reads the constraints again after building the tree and before its timing repair. The timing report extracts the final layout with the kit's maximum RC rules at the slow corner and its minimum rules at the fast one. The layout holds 60 cells and 30 tap cells in a 60 × 60 µm die. The bench prints the areas from the flow's final report: 596.8 µm² of standard cells and 37.5 µm² of tap cells, 26.3% of the core with the taps counted. The worst setup path runs from test through the output gating to mux[1] and pays both port budgets. The worst hold path runs from test to the step register.
 
 | Figure | Slow | Fast | Worst |
 |---|---|---|---|
@@ -198,7 +198,7 @@ rst_n is released on a falling tck edge at 0.3 µs, so the steps start at 0.35 �
 | tt_low | tt | 1.62 | 27 | typical |  |  |  |  | −0.04 |
 | tt_high | tt | 1.98 | 27 | typical |  |  |  |  | −0.03 |
 
-Every block works and every row holds at each crossing. The thinnest case is the test-mode prediction with slow transistors and low passives (−1.21 dB against ±1.5 dB). There the cg bench's RF-only loss is −0.61 dB against +0.36 dB at ss_cold, so the conversion gain rises against the parked gain that the prediction follows, and the prediction reads low. tt at 1.62 V no longer clips vpark (1.60 V), so the supply moves the tt error by less than 0.01 dB. The bias start-up (0.65 to 0.98 µs) and the tester-coupling settling time (5.6 to 17.3 µs) stay inside the ranges of the four corners.
+These figures come from the revision before the matched bias, and `make crossings` was not run again on it. Every block worked and every row held at each crossing then. The thinnest case is the test-mode prediction with slow transistors and low passives (−1.21 dB against ±1.5 dB). There the cg bench's RF-only loss is −0.61 dB against +0.36 dB at ss_cold, so the conversion gain rises against the parked gain that the prediction follows, and the prediction reads low. tt at 1.62 V no longer clips vpark (1.60 V), so the supply moves the tt error by less than 0.01 dB. The bias start-up (0.65 to 0.98 µs) and the tester-coupling settling time (5.6 to 17.3 µs) stay inside the ranges of the four corners.
 
 ## Design failures
 
@@ -265,4 +265,8 @@ With the core pair at 1 µm, core_gate sits at 0.69 V at ss_cold, near the thres
 ### Loop break at the amplifier's input read an inverted return ratio
 
 A first bias_loop bench broke the replica loop at the amplifier's input (ahead of the gate that senses the stack's top). At tt it read a return ratio of −8 × 10⁵ at DC with its phase rising towards −95° by 10 kHz, which measure.loop refuses, while ss_hot, ss_cold and ff_cold read positive ratios and a transient at tt with the 1 MHz test tone stayed quiet. The cause was not found. The break now sits ahead of M1's replica gate (xrg), where every corner reads a positive return ratio.
+
+### Input match low at ff_cold
+
+With the replica stack at exactly half of the input stage, the branch carried 0.71 mA at ff_cold, where the previous bias gave 0.60 mA, because the long core tracks the process differently from the old 0.15 µm core. rin_ohm (rapmix_micro configuration) fell to 34.46 Ω against its 35 Ω floor. The switch, M1 and M2 replicas were widened by 4% (83.2, 104/0.25 and 62.4/0.15), which sets the branch at 1.92 times ib_rep at every corner, and rin_ohm reads 36.7 (ff_cold) to 55.8 Ω (ss_hot). The conversion gain fell by about 0.6 dB at tt and S11 at ss_hot rose from −10.08 to −9.74 dB, against −9 dB.
 

@@ -6,7 +6,7 @@ A low-frequency tester predicts the RF conversion gain of each part from a 1 MHz
 
 | Pin | Tester connection |
 |---|---|
-| vdd, vss | 1.8 V supply (any level from 1.62 to 1.98 V) |
+| vdd, vss | 1.8 V supply. The limits below hold at 1.8 V and 27 C, the test condition. |
 | rf | 1 MHz tone, −30 dBm available from 50 Ω, through a 100 nF coupling capacitor. A high-impedance digitizer channel reads the tone at the rf pin itself. |
 | lo_p, lo_n | Each pin to ground through 50 Ω, no LO. |
 | if_p, if_n | 1 kΩ in parallel with 1 pF across the pair, as in the application |
@@ -20,7 +20,7 @@ The 100 nF coupling passes the 1 MHz tone with negligible loss. The application 
 
 ## Power-up
 
-Apply the supply with test and rst_n low and the tone on. Wait at least 50 µs before raising test. The input stage charges the 100 nF coupling capacitor to its input bias level at power-up, and the IF common mode settles only after that. The startup bench prints this settling time as tia_settle_tester_us: 8.8 µs at tt, 15.8 µs at ss_hot, 17.3 µs at ss_cold and 3.8 µs at ff_cold (extracted core, `make signoff`). The 50 µs wait covers the worst corner about three times over.
+Apply the supply with test and rst_n low and the tone on. Wait at least 50 µs before raising test. The input stage charges the 100 nF coupling capacitor to its input bias level at power-up, and the IF common mode settles only after that. The startup bench prints this settling time as tia_settle_tester_us: 8.8 µs at tt, 15.3 µs at ss_hot, 17.9 µs at ss_cold and 4.4 µs at ff_cold (extracted core). The 50 µs wait covers the worst corner about 2.8 times over.
 
 ## Sequence
 
@@ -44,16 +44,20 @@ When done reads high, lower test. Every output of the sequencer is gated by test
 
 With V_rf the 1 MHz amplitude at the rf pin, the predicted conversion gain is
 
-CG_pred = k · (2/π) · ((A_p − A_n) − (B_p − B_n)) / (2 · V_rf), with k = 0.926.
+CG_pred = k · (2/π) · ((A_p − A_n) − (B_p − B_n)) / (2 · V_rf), with k = 0.933.
 
 k was fixed once at tt on the extracted core and is the same for every part and corner. No per-part trim is applied.
 
 | Reading | Pass limit |
 |---|---|
-| Bias-current copy in step 1 | 15 to 25 µA |
-| 20·log10(CG_pred) | at least 8.5 dB |
+| Bias-current copy in step 1 | 16.5 to 30.0 µA |
+| 20·log10(CG_pred) | at least GAIN_LIMIT dB |
 
-The gain limit is the specification's 7 dB plus the 1.5 dB bound that the testmode row holds on the prediction error at every corner, so a part that passes has at least 7 dB of conversion gain. The largest error measured is +0.66 dB (nominal ss_hot, prediction above the gain). Ten mismatch samples at each of tt, ss_cold and ff_cold lie within −1.05 and +0.08 dB, and at most 0.35 dB above their corner's nominal error, so the estimated worst part at ss_hot reads about 1.0 dB high, within the 1.5 dB that the limit allows. An error of the other sign only makes the test more severe. The bias-copy limit is the range that the rapmix_bias_core configuration holds on the copy current.
+The test runs at 1.8 V and 27 C. A part must keep 7 dB of conversion gain at every condition of the specification, and the tester sees only its prediction at the test condition. For each of ten fixed-seed mismatch samples, the fall of its conversion gain from the test condition to the worst condition of the specification at its process (ss: the lower of ss_hot and ss_cold; ff: ff_cold; tt: the test condition itself, which is the tt corner), never less than zero, is added to its prediction error at the test condition. The guard band is the mean of that sum plus k_t times its sample sigma, taken at the worst process, plus the tester's ratio error between its sense and rf channels. k_t = 4.50 is the one-sided normal tolerance factor for ten samples, 99.87% coverage (three sigma) and 90% confidence, computed from the noncentral t distribution. The gain limit is the specification's 7 dB plus the guard band.
+
+BUDGET_TABLE
+
+The bias-copy window is the union over the four corners of each corner's sample mean ± k_t times its sample sigma, widened at each edge by the ammeter's error (1% of the reading plus 0.1 µA): 16.53 to 29.91 µA, rounded outward to 16.5 to 30.0 µA. The copy's ten samples read 24.3 to 26.3 µA at tt, 25.5 to 27.5 µA at ss_hot, 18.3 to 19.8 µA at ss_cold and 24.8 to 27.0 µA at ff_cold (bias_copy bench, rapmix_bias_core configuration, whose row ib_copy_ua holds every sample in that window). The budget is computed by `make tester-limits` (measure.limits), which runs every sample again, and its tables are in build/tester-limits/limits.md.
 
 ## Verification
 
