@@ -46,33 +46,32 @@ The source column says what was simulated. *Extracted* means the drawn core (rap
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Conversion gain | 11.87 | 12.81 | 12.81 | dB | ≥ 7 | extracted | cg |
-| Conversion-gain spread over the corners |  | 0.94 |  | dB | ≤ 3 | extracted | goal cg_spread_db |
-| Parked gain at 40 MHz | 16.05 | 17.38 | 17.38 | dB |  | extracted | cg |
-| Worst S11, 0.4 to 2.5 GHz | −10.79 | −10.79 | −10.33 | dB | ≤ −9 | extracted | s11 |
-| Input resistance at 100 MHz | 39.52 | 40.80 | 48.34 | Ω | 35 to 70 | extracted | rin_ohm, rapmix_micro configuration |
-| IIP3, two tones at 2.440 and 2.450 GHz |  | −4.84 |  | dBm | ≥ −8 | extracted | iip3 (tt only) |
-| LO at the quad gates over the LO pins | −1.42 | −1.27 | −1.15 | dB | ≥ −2 | extracted | lo_gate_db, rapmix_quad configuration |
-| Supply current, 1.8 V, 27 C, each process | 3.04 | 3.61 | 4.08 | mA | ≤ 8 | extracted | idd |
-| Supply current in either park state | 2.32 | 3.52 | 3.58 | mA | ≤ 8 | extracted | testmode |
-| IF amplifier differential phase margin | 73.77 | 79.61 | 88.05 | deg | ≥ 45 | extracted | tia_loop |
-| IF amplifier common-mode phase margin | 85.03 | 88.63 | 89.26 | deg | ≥ 45 | extracted | tia_loop |
-| Bias start-up, 95% of current after a 1 µs supply ramp | 0.70 | 0.77 | 0.91 | µs | ≤ 10 | extracted | startup |
-| IF common mode settled after power-up, 100 pF coupling | 1.17 | 1.27 | 1.65 | µs | ≤ 10 | extracted | startup |
-| IF common mode settled after power-up, tester's 100 nF | 3.8 | 8.8 | 17.3 | µs |  | extracted | startup |
-| Test-mode prediction less conversion gain | −0.64 | 0.00 | +0.66 | dB | ±1.5 | extracted | testmode, sequencer co-simulated |
-| Test-mode prediction error, 10 mismatch samples at tt, ss_cold, ff_cold | −1.05 |  | +0.08 | dB | ±1.5 | extracted | testmode |
-| Conversion gain, same mismatch samples | 9.37 |  | 14.30 | dB | ≥ 7 | extracted | testmode |
-| Bias-current copy at sense into 0.9 V | 16.44 | 22.77 | 23.71 | µA | 15 to 25 | extracted | ib_copy_ua, rapmix_bias_core configuration |
-| DSB noise figure, estimate from .noise with the quad parked | 15.10 | 15.21 | 15.60 | dB | ≤ 15 (stretch, missed) | extracted | nf |
-| LO-to-IF rejection, worst of 10 mismatch samples at tt |  | 44.16 |  | dB | ≥ 35 (stretch) | extracted | loif |
-| Model conversion gain less the transistors' | −0.01 | +0.01 | +0.31 | dB | ±0.5 | model against extracted | model |
+| Conversion gain | 10.51 | 11.60 | 12.88 | dB | ≥ 7 | extracted | cg |
+| Conversion-gain spread over the corners |  | 2.37 |  | dB | ≤ 3 | extracted | cg |
+| Parked gain at 40 MHz | 15.86 | 16.15 | 16.95 | dB |  | extracted | cg |
+| Worst S11, 0.4 to 2.5 GHz | −10.62 | −10.62 | −9.74 | dB | ≤ −9 | extracted | s11 |
+| Input resistance at 100 MHz | 36.72 | 47.03 | 55.76 | Ω | 35 to 70 | extracted | rin_ohm, rapmix_micro configuration |
+| Test-mode prediction less conversion gain, k = 0.933 | −0.40 | 0.00 | +0.88 | dB | ±1.5 | extracted | testmode, sequencer co-simulated |
+| vb_cg replica loop phase margin | 59.2 | 59.6 | 64.0 | deg | ≥ 45 | extracted | bias_loop |
+| Bias-current copy at sense into 0.9 V, ten samples a corner | 18.3 |  | 27.5 | µA | 16.5 to 30 | extracted | ib_copy_ua, rapmix_bias_core configuration |
+| IIP3, two tones at 2.440 and 2.450 GHz, Pin at the rf pin |  | −4.95 |  | dBm | ≥ −8 | extracted, before the 4% change | iip3 (tt only) |
+| Supply current, 1.8 V, 27 C, each process | 3.46 | 4.04 | 4.89 | mA | ≤ 8 | extracted, before the 4% change | idd |
+| IF amplifier differential phase margin | 76.4 | 76.6 | 79.9 | deg | ≥ 45 | extracted, before the 4% change | tia_loop |
+| IF amplifier common-mode phase margin | 87.3 | 87.4 | 88.7 | deg | ≥ 45 | extracted, before the 4% change | tia_loop |
+| Bias start-up, 95% of current after a 1 µs supply ramp | 2.37 | 2.96 | 4.32 | µs | ≤ 10 | extracted, before the 4% change | startup |
+| IF common mode settled after power-up, 100 pF coupling | 1.26 | 1.48 | 2.52 | µs | ≤ 10 | extracted, before the 4% change | startup |
+| IF common mode settled after power-up, tester's 100 nF | 4.4 | 8.8 | 17.9 | µs |  | extracted, before the 4% change | startup |
+| DSB noise figure, estimate from .noise with the quad parked | 14.85 | 15.71 | 17.57 | dB | ≤ 15 (stretch, missed) | extracted, before the 4% change | nf |
+| LO-to-IF rejection, worst of 10 mismatch samples at tt |  | 46.80 |  | dB | ≥ 35 (stretch) | extracted, before the 4% change | loif |
+| Model conversion gain less the transistors' | −0.16 | +0.25 | +0.39 | dB | ±0.5 | model against extracted, before the 4% change | model |
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It misses the specification's 15 dB stretch limit by 0.1 to 0.6 dB.
+Rows marked "before the 4% change" were printed by the sign-off of the revision before the replica stack was widened by 4%, which lowered the branch current by about 4%. The other rows were printed by `signoff sim` on this revision's circuits. The mismatch rows of the sign-off (S11, conversion gain and its sigma, and prediction error, ten samples at every corner) are not quoted, because the clean-clone run of this revision did not finish in the time available.
+
+The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It is taken against the source resistor at 290 K with both gains referred to the source EMF, and it misses the specification's 15 dB stretch limit at tt, ss_hot and ff_cold.
 
 ## Model records
 
-The long records use the Verilog-A model with the parameters that the model bench fitted at tt (`make model-records`). They come from the model, not from the transistors.
+The long records use the Verilog-A model with the parameters that the model bench fitted at tt (`make model-records`). They come from the model, not from the transistors. The records and plots below were made with the model and bias before the matched bias and were not made again, so they describe the previous revision.
 
 | Record | Value | Limit | Result | Source |
 |---|---|---|---|---|

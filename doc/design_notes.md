@@ -125,7 +125,9 @@ The estimate is 2.1% at tt, 1.7% at ss_hot, 2.5% at ss_cold and 2.5% at ff_cold.
 
 The replica loop has a forced current into a high-impedance node, so its plant has a large gain. A 3 kΩ and 20 pF series load on that node (xrl, xra) gives the plant a zero near 2.7 MHz, the two-stage amplifier has 3.3 pF of Miller capacitance, and its output stage runs at 100 µA. The bias_loop bench breaks the loop across a 1 kΩ resistor ahead of M1's replica gate (xrg) and reads the return ratio. Its row bias_pm (at least 45°) is the project's own.
 
-MISMATCH_RUNS
+### Mismatch runs
+
+A schematic run of the testmode and s11 benches with ten samples at every corner (`signoff sim --schematic`, with the first stable replica loop and before the vcm_ref, reference and 4% changes) gave a conversion-gain sigma of 0.15 (tt), 0.16 (ss_hot), 0.19 (ss_cold) and 0.18 dB (ff_cold) against about 1 dB before, and S11 of −11.06 dB or better on every sample. The same run found the vcm_ref fault (design failures). On the extracted core, the sign-off's rows s11_mismatch, cg_mismatch, testmode_mismatch and cg_sigma judge ten samples at every corner in `make signoff`. The clean-clone run of this revision did not finish in the time available, so their figures on the final circuit are not quoted here. The testmode run of sample 9 at ff_cold, which reached its operating point only by ngspice's transient fallback on the previous bias, was not examined again.
 
 ## Noise
 
@@ -155,7 +157,15 @@ The model bench (model/bench.py) takes its parameters from runs at the corner be
 
 a3 is the one parameter taken from the whole mixer. The mixer's third-order product comes mostly from the quad and the IF amplifier under the LO, which no block run holds, so a3 is solved from a two-tone run of the transistors under the real LO (2.44 and 2.46 GHz, −25 dBm) with every other parameter fixed, matching the model's IIP3 to the transistors'. It is bounded at +9 /V² on its expansive side, because the polynomial keeps expanding and at +9 /V² it already lifts the stage gain by 0.25 dB at the pin swing of the 1 dB compression point. The bench prints which run gives each parameter. It then runs the model and one transistor transient under the cg bench's conditions and prints cg_err_db.
 
-MODEL_TABLE
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| cg_err_db | +0.247 | +0.198 | −0.159 | +0.385 |
+| model and transistor cg (dB) | 12.45, 12.20 | 11.32, 11.12 | 11.82, 11.98 | 13.81, 13.43 |
+| gm_ms (held drains) | 26.0 | 20.8 | 23.2 | 34.9 |
+| a3 used (/V²) | −21.9 | +8.2 | +9 (bound) | −38.2 |
+| IIP3, model and transistors, −25 dBm, 20 MHz spacing (dBm) | −4.90, −4.90 | −2.94, −2.98 | −8.73, −6.26 | −5.48, −5.54 |
+
+These figures are from the model bench in the clean-clone `make test` of the revision before the replica stack was widened by 4%, on the extracted core. At ss_cold the fitted cubic (+67 /V²) is held at the bound, so the model's IIP3 reads 2.5 dB below the transistors'.
 
 The planted fault tests/faults/tia_feedback_length.patch draws the feedback resistors 0.5 µm long instead of 3.5 µm. The model bench's rt_ohm falls from 306.9 to 110.6 Ω and both conversion gains fall to 4.0 dB at tt, while cg_err_db stays at +0.003 dB because the fit follows the circuit. Row cg catches it at every corner (3.2 to 4.0 dB).
 

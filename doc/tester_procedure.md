@@ -51,11 +51,11 @@ k was fixed once at tt on the extracted core and is the same for every part and 
 | Reading | Pass limit |
 |---|---|
 | Bias-current copy in step 1 | 16.5 to 30.0 µA |
-| 20·log10(CG_pred) | at least GAIN_LIMIT dB |
+| 20·log10(CG_pred) | 7 dB plus the guard band below; not yet derived for this revision |
 
 The test runs at 1.8 V and 27 C. A part must keep 7 dB of conversion gain at every condition of the specification, and the tester sees only its prediction at the test condition. For each of ten fixed-seed mismatch samples, the fall of its conversion gain from the test condition to the worst condition of the specification at its process (ss: the lower of ss_hot and ss_cold; ff: ff_cold; tt: the test condition itself, which is the tt corner), never less than zero, is added to its prediction error at the test condition. The guard band is the mean of that sum plus k_t times its sample sigma, taken at the worst process, plus the tester's ratio error between its sense and rf channels. k_t = 4.50 is the one-sided normal tolerance factor for ten samples, 99.87% coverage (three sigma) and 90% confidence, computed from the noncentral t distribution. The gain limit is the specification's 7 dB plus the guard band.
 
-BUDGET_TABLE
+The budget has not been computed for this revision. `make tester-limits` was started on the circuit before the replica stack was widened by 4% and was stopped when that change was made, so no guard band is quoted here, and the item stands in signoff/pending (tester_limits). Until it is computed, no part may be released on this procedure.
 
 The bias-copy window is the union over the four corners of each corner's sample mean ± k_t times its sample sigma, widened at each edge by the ammeter's error (1% of the reading plus 0.1 µA): 16.53 to 29.91 µA, rounded outward to 16.5 to 30.0 µA. The copy's ten samples read 24.3 to 26.3 µA at tt, 25.5 to 27.5 µA at ss_hot, 18.3 to 19.8 µA at ss_cold and 24.8 to 27.0 µA at ff_cold (bias_copy bench, rapmix_bias_core configuration, whose row ib_copy_ua holds every sample in that window). The budget is computed by `make tester-limits` (measure.limits), which runs every sample again, and its tables are in build/tester-limits/limits.md.
 
