@@ -45,9 +45,9 @@ The figures below were printed by `signoff sim signoff/rapmix.toml BENCH` on thi
 | bias_pm | deg | ≥ 45 | 59.6 | 64.0 | 63.8 | 59.2 | bias_loop |
 | rin_ohm | Ω | 35 to 70 | 47.03 | 55.76 | 51.79 | 36.72 | micro_rin, rapmix_micro configuration |
 
-The testmode figures with k = 0.933 are the printed errors (k = 0.935) less 0.017 dB. The other rows were last printed by `make test` in a clean clone of the revision before the replica stack was widened by 4% (a change that lowers the branch current by about 4%): idd 4.04 (tt), 3.46 (ss), 4.89 mA (ff) at 1.8 V and 27 C; tia_pm_dm 76.6 to 79.9° and tia_pm_cm 87.3 to 88.7°; bias_start 2.4 to 4.3 µs; tia_start 1.3 to 2.5 µs; iip3 −4.95 dBm at tt (IM3 slopes 3.21 and 2.80, fundamental slopes 1.00); lo_if 46.8 dB worst of ten samples; model_cg −0.16 to +0.39 dB; seq_bench 0, seq_reset 0, seq_route 0, seq_setup 5.14 ns, seq_hold 0.26 ns. The stretch row nf reads 15.71 (tt), 17.57 (ss_hot), 14.85 (ss_cold) and 15.06 dB (ff_cold) with the corrected estimate, and is missed.
+The testmode figures with k = 0.933 are the printed errors (k = 0.935) less 0.017 dB. The unfinished clean-clone run of this revision printed idd 3.90 (tt), 3.36 (ss) and 4.71 mA (ff) at 1.8 V and 27 C; tia_pm_dm 74.6 to 78.1° and tia_pm_cm 85.6 to 87.4°; bias_start 2.36 to 4.31 µs; tia_start 1.27 to 2.53 µs. The other rows were last printed by `make test` in a clean clone of the revision before the replica stack was widened by 4% (a change that lowers the branch current by about 4%): iip3 −4.95 dBm at tt (IM3 slopes 3.21 and 2.80, fundamental slopes 1.00); lo_if 46.8 dB worst of ten samples; model_cg −0.16 to +0.39 dB; seq_bench 0, seq_reset 0, seq_route 0, seq_setup 5.14 ns, seq_hold 0.26 ns. The stretch row nf reads 15.71 (tt), 17.57 (ss_hot), 14.85 (ss_cold) and 15.06 dB (ff_cold) with the corrected estimate, and is missed.
 
-The project's own rows are tia_start, park_high, park_low, idd_park and seq_done (done high at the end of the co-simulated sequence); bias_pm, the phase margin of the vb_cg replica loop; testmode_mismatch, cg_mismatch, s11_mismatch and cg_sigma, ten fixed-seed mismatch samples at every corner, every sample judged, with the conversion gain's sigma at most 0.4 dB at each corner. The startup bench also prints the IF settling time with the tester's 100 nF coupling, which has no row (8.8 µs at tt, 15.3 at ss_hot, 17.9 at ss_cold and 4.4 at ff_cold before the 4% change).
+The project's own rows are tia_start, park_high, park_low, idd_park and seq_done (done high at the end of the co-simulated sequence); bias_pm, the phase margin of the vb_cg replica loop; testmode_mismatch, cg_mismatch, s11_mismatch and cg_sigma, ten fixed-seed mismatch samples at every corner, every sample judged, with the conversion gain's sigma at most 0.4 dB at each corner. The startup bench also prints the IF settling time with the tester's 100 nF coupling, which has no row (8.6 µs at tt, 14.8 at ss_hot, 17.7 at ss_cold and 4.3 at ff_cold).
 
 ### Drawn blocks
 

@@ -55,17 +55,17 @@ The source column says what was simulated. *Extracted* means the drawn core (rap
 | vb_cg replica loop phase margin | 59.2 | 59.6 | 64.0 | deg | ≥ 45 | extracted | bias_loop |
 | Bias-current copy at sense into 0.9 V, ten samples a corner | 18.3 |  | 27.5 | µA | 16.5 to 30 | extracted | ib_copy_ua, rapmix_bias_core configuration |
 | IIP3, two tones at 2.440 and 2.450 GHz, Pin at the rf pin |  | −4.95 |  | dBm | ≥ −8 | extracted, before the 4% change | iip3 (tt only) |
-| Supply current, 1.8 V, 27 C, each process | 3.46 | 4.04 | 4.89 | mA | ≤ 8 | extracted, before the 4% change | idd |
-| IF amplifier differential phase margin | 76.4 | 76.6 | 79.9 | deg | ≥ 45 | extracted, before the 4% change | tia_loop |
-| IF amplifier common-mode phase margin | 87.3 | 87.4 | 88.7 | deg | ≥ 45 | extracted, before the 4% change | tia_loop |
-| Bias start-up, 95% of current after a 1 µs supply ramp | 2.37 | 2.96 | 4.32 | µs | ≤ 10 | extracted, before the 4% change | startup |
-| IF common mode settled after power-up, 100 pF coupling | 1.26 | 1.48 | 2.52 | µs | ≤ 10 | extracted, before the 4% change | startup |
-| IF common mode settled after power-up, tester's 100 nF | 4.4 | 8.8 | 17.9 | µs |  | extracted, before the 4% change | startup |
+| Supply current, 1.8 V, 27 C, each process | 3.36 | 3.90 | 4.71 | mA | ≤ 8 | extracted | idd |
+| IF amplifier differential phase margin | 74.6 | 74.6 | 78.1 | deg | ≥ 45 | extracted | tia_loop |
+| IF amplifier common-mode phase margin | 85.6 | 85.9 | 87.4 | deg | ≥ 45 | extracted | tia_loop |
+| Bias start-up, 95% of current after a 1 µs supply ramp | 2.36 | 2.97 | 4.31 | µs | ≤ 10 | extracted | startup |
+| IF common mode settled after power-up, 100 pF coupling | 1.27 | 1.51 | 2.53 | µs | ≤ 10 | extracted | startup |
+| IF common mode settled after power-up, tester's 100 nF | 4.3 | 8.6 | 17.7 | µs |  | extracted | startup |
 | DSB noise figure, estimate from .noise with the quad parked | 14.85 | 15.71 | 17.57 | dB | ≤ 15 (stretch, missed) | extracted, before the 4% change | nf |
 | LO-to-IF rejection, worst of 10 mismatch samples at tt |  | 46.80 |  | dB | ≥ 35 (stretch) | extracted, before the 4% change | loif |
 | Model conversion gain less the transistors' | −0.16 | +0.25 | +0.39 | dB | ±0.5 | model against extracted, before the 4% change | model |
 
-Rows marked "before the 4% change" were printed by the sign-off of the revision before the replica stack was widened by 4%, which lowered the branch current by about 4%. The other rows were printed by `signoff sim` on this revision's circuits. The mismatch rows of the sign-off (S11, conversion gain and its sigma, and prediction error, ten samples at every corner) are not quoted, because the clean-clone run of this revision did not finish in the time available.
+Rows marked "before the 4% change" were printed by the sign-off of the revision before the replica stack was widened by 4%, which lowered the branch current by about 4%. The other rows were printed by `signoff sim` on this revision's circuits, or, for the supply current, loop margins and start-up, by the unfinished clean-clone run of this revision. The mismatch rows of the sign-off (S11, conversion gain and its sigma, and prediction error, ten samples at every corner) are not quoted, because the clean-clone run of this revision did not finish in the time available.
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It is taken against the source resistor at 290 K with both gains referred to the source EMF, and it misses the specification's 15 dB stretch limit at tt, ss_hot and ff_cold.
 
