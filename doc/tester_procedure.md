@@ -20,7 +20,7 @@ The 100 nF coupling passes the 1 MHz tone with negligible loss. The application 
 
 ## Power-up
 
-Apply the supply with test and rst_n low and the tone on. Wait at least 50 µs before raising test. The input stage charges the 100 nF coupling capacitor to its input bias level at power-up, and the IF common mode settles only after that. The startup bench prints this settling time as tia_settle_tester_us: 8.8 µs at tt, 15.3 µs at ss_hot, 17.9 µs at ss_cold and 4.4 µs at ff_cold (extracted core). The 50 µs wait covers the worst corner about 2.8 times over.
+Apply the supply with test and rst_n low and the tone on. Wait at least 50 µs before raising test. The input stage charges the 100 nF coupling capacitor to its input bias level at power-up, and the IF common mode settles only after that. The startup bench prints this settling time as tia_settle_tester_us: 8.6 µs at tt, 14.8 µs at ss_hot, 17.7 µs at ss_cold and 4.3 µs at ff_cold (extracted core). The 50 µs wait covers the worst corner about 2.8 times over.
 
 ## Sequence
 
