@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 COSIM := build/cosim/rapmix_seq_cosim.so
 MODEL_OSDI := build/model/rapmix.osdi
 
-.PHONY: all deps test pytest signoff lock layout extract cosim model model-records crossings headroom tester-limits plot $(addprefix sim-,$(BENCHES))
+.PHONY: all deps test pytest signoff lock layout extract cosim model model-records crossings headroom tester-copy tester-limits plot $(addprefix sim-,$(BENCHES))
 
 all: signoff
 
@@ -74,13 +74,25 @@ plot: layout
 	klayout -zz -r doc/plot_layout.py
 	PYTHONPATH=. $(PYTHON) doc/plot_datasheet.py build/signoff/rapmix
 
+# the copy window comes from its own draw of samples (seed 2), not from the sign-off's, whose row judges against it
+COPY_SEED ?= 2
+COPY_RUN = signoff sim benches/tester_copy.toml bias_copy -j $(JOBS) --seed $(COPY_SEED) --samples 10 --corner tt,ss_test,ff_test --out build/tester-limits/bias_copy > build/tester-limits/bias_copy.txt 2>&1
+
 # signoff sim also exits non-zero on a missed row, so its status waits until measure.limits, which refuses any missing sample, has run
+tester-copy: deps layout
+	rm -rf build/tester-limits/bias_copy && mkdir -p build/tester-limits
+	status=0; \
+	$(COPY_RUN) || status=1; \
+	cat build/tester-limits/bias_copy.txt; \
+	$(PYTHON) -m measure.limits --bias-copy build/tester-limits/bias_copy --out build/tester-limits/copy.md || exit 1; \
+	test $$status -eq 0 || { echo "signoff sim above failed a run or missed a row"; exit 1; }
+
 tester-limits: deps layout cosim
 	rm -rf build/tester-limits && mkdir -p build/tester-limits
 	status=0; \
-	signoff sim benches/tester.toml testmode -j $(JOBS) --samples 10 --corner tt,ss_test,ff_test,ss_hot,ss_cold,ff_cold --out build/tester-limits/testmode > build/tester-limits/testmode.txt 2>&1 || status=1; \
+	signoff sim benches/tester.toml testmode -j $(JOBS) --seed $(COPY_SEED) --samples 10 --corner tt,ss_test,ff_test,ss_hot,ss_cold,ff_cold --out build/tester-limits/testmode > build/tester-limits/testmode.txt 2>&1 || status=1; \
 	cat build/tester-limits/testmode.txt; \
-	signoff sim signoff/rapmix_bias_core.toml bias_copy -j $(JOBS) --samples 10 --corner tt,ss_hot,ss_cold,ff_cold --out build/tester-limits/bias_copy > build/tester-limits/bias_copy.txt 2>&1 || status=1; \
+	$(COPY_RUN) || status=1; \
 	cat build/tester-limits/bias_copy.txt; \
 	$(PYTHON) -m measure.limits --testmode build/tester-limits/testmode --bias-copy build/tester-limits/bias_copy --out build/tester-limits/limits.md || exit 1; \
 	test $$status -eq 0 || { echo "signoff sim above failed a run or missed a row"; exit 1; }

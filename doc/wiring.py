@@ -45,7 +45,7 @@ def statements(path):
     return lines
 
 
-def read_netlist(path):
+def read_netlist(path, resistors=False):
     path = Path(path)
     if not path.is_file():
         raise WiringError(f"no such file: {path}")
@@ -82,6 +82,11 @@ def read_netlist(path):
             if len(words) != 4 or words[1] == words[2]:
                 raise WiringError(f"{where}: capacitor line not read")
             capacitors.append((words[1], words[2], farad(words[3], where)))
+        elif key.startswith("r") and resistors:
+            # magic ties a floating net to ground through a huge resistor, which the well test must see
+            if len(words) != 4:
+                raise WiringError(f"{where}: resistor line not read")
+            farad(words[3], where)
         else:
             raise WiringError(f"{where}: line not read")
     if cell is None:

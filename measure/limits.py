@@ -27,7 +27,8 @@ PROCESSES = {
     "ss": ("ss_test", ("ss_hot", "ss_cold")),
     "ff": ("ff_test", ("ff_cold",)),
 }
-COPY_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+# the tester sees a part only at the test condition, so the copy window comes from there
+COPY_CORNERS = ("tt", "ss_test", "ff_test")
 
 GAIN = "cg_db"
 ERROR = "pred_err_db"
@@ -170,31 +171,37 @@ def sample_count(*tables):
 
 
 def limits(testmode, bias_copy, limits_file):
-    minimum = spec_gain(limits_file)
-    gain_corners = sorted({corner for test, worst in PROCESSES.values() for corner in (test, *worst)})
-    gain = {corner: samples(testmode, "testmode", corner, GAIN) for corner in gain_corners}
-    error = {test: samples(testmode, "testmode", test, ERROR) for test, _ in PROCESSES.values()}
     copy = {corner: samples(bias_copy, "bias_copy", corner, COPY) for corner in COPY_CORNERS}
-    count = sample_count(gain, error, copy)
+    if testmode is None:
+        gain, error = {}, {}
+        count = sample_count(copy)
+    else:
+        minimum = spec_gain(limits_file)
+        gain_corners = sorted({corner for test, worst in PROCESSES.values() for corner in (test, *worst)})
+        gain = {corner: samples(testmode, "testmode", corner, GAIN) for corner in gain_corners}
+        error = {test: samples(testmode, "testmode", test, ERROR) for test, _ in PROCESSES.values()}
+        count = sample_count(gain, error, copy)
     factor = tolerance_factor(count)
-
-    rows, bands = gain_budget(gain, error, factor)
-    corners, low, high = copy_window(copy, factor)
-    guard = max(band[2] for band in bands.values()) + RATIO_ERROR_DB
 
     figures = {
         "samples": count,
         "coverage": COVERAGE,
         "confidence": CONFIDENCE,
         "tolerance_factor": factor,
-        "ratio_error_db": RATIO_ERROR_DB,
     }
-    for process, (mean, sigma, band) in bands.items():
-        figures[f"sum_mean_{process}_db"] = mean
-        figures[f"sum_sigma_{process}_db"] = sigma
-        figures[f"band_{process}_db"] = band
-    figures["guard_band_db"] = guard
-    figures["gain_limit_db"] = minimum + guard
+    rows = []
+    if testmode is not None:
+        rows, bands = gain_budget(gain, error, factor)
+        guard = max(band[2] for band in bands.values()) + RATIO_ERROR_DB
+        figures["ratio_error_db"] = RATIO_ERROR_DB
+        for process, (mean, sigma, band) in bands.items():
+            figures[f"sum_mean_{process}_db"] = mean
+            figures[f"sum_sigma_{process}_db"] = sigma
+            figures[f"band_{process}_db"] = band
+        figures["guard_band_db"] = guard
+        figures["gain_limit_db"] = minimum + guard
+
+    corners, low, high = copy_window(copy, factor)
     for corner, (mean, sigma, _, _) in corners.items():
         figures[f"copy_mean_{corner}_ua"] = mean
         figures[f"copy_sigma_{corner}_ua"] = sigma
@@ -216,8 +223,10 @@ def table(columns, rows):
 
 
 def report(rows, corners):
-    lines = table(GAIN_COLUMNS, [(process, str(number), *rest) for process, number, *rest in rows])
-    lines += [""] + table(COPY_COLUMNS, [(corner, *values) for corner, values in corners.items()])
+    lines = []
+    if rows:
+        lines = table(GAIN_COLUMNS, [(process, str(number), *rest) for process, number, *rest in rows]) + [""]
+    lines += table(COPY_COLUMNS, [(corner, *values) for corner, values in corners.items()])
     return "\n".join(lines) + "\n"
 
 
@@ -226,7 +235,9 @@ def main(argv=None):
         prog="python3 -m measure.limits",
         description="Tester gain limit and bias-copy window from the mismatch samples that signoff sim leaves.",
     )
-    arguments.add_argument("--testmode", required=True, help="--out folder of the testmode runs")
+    arguments.add_argument(
+        "--testmode", help="--out folder of the testmode runs; without it only the bias-copy window is derived"
+    )
     arguments.add_argument("--bias-copy", required=True, help="--out folder of the bias_copy runs")
     arguments.add_argument("--limits", default="signoff/rapmix.limits.toml", help="the specification's limits")
     arguments.add_argument("--out", required=True, help="file for the figures and the tables")

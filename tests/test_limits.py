@@ -28,7 +28,7 @@ def budget():
     }
 
 
-COPIES = {"tt": 20.0, "ss_hot": 18.0, "ss_cold": 13.0, "ff_cold": 29.0}
+COPIES = {"tt": 20.0, "ss_test": 13.0, "ff_test": 29.0}
 
 
 def write_testmode(root, corner, gains, errors):
@@ -58,11 +58,11 @@ def write_runs(root, corners=None, copies=None):
         write_copy(root / "bias_copy", corner, copy)
 
 
-def run(root, capsys):
+def run(root, capsys, gain=True):
     out = root / "limits.md"
+    testmode = ["--testmode", str(root / "testmode")] if gain else []
     code = limits.main(
-        ["--testmode", str(root / "testmode"), "--bias-copy", str(root / "bias_copy"), "--limits", str(LIMITS)]
-        + ["--out", str(out)]
+        testmode + ["--bias-copy", str(root / "bias_copy"), "--limits", str(LIMITS), "--out", str(out)]
     )
     captured = capsys.readouterr()
     return code, figures(captured.out), captured.err, out
@@ -116,7 +116,7 @@ def test_known_guard_band(tmp_path, capsys):
     assert "| tt | 10 | tt | 9.800 | 9.800 | 0.000 | 0.300 | 0.300 |" in table
     rows = [line for line in table.splitlines() if line.count("|") == 9]
     assert len(rows) == 2 + 30
-    assert "| ss_cold | 13.000 | 0.000 | 13.000 | 13.000 |" in table
+    assert "| ss_test | 13.000 | 0.000 | 13.000 | 13.000 |" in table
 
 
 def test_known_sigma(tmp_path, capsys):
@@ -164,7 +164,7 @@ def test_known_copy_window(tmp_path, capsys):
     assert result["copy_high_ua"] == pytest.approx(29 * 1.01 + 0.1, abs=1e-4)
 
 
-@pytest.mark.parametrize("low, high", [("ss_cold", "ff_cold"), ("ff_cold", "ss_cold")])
+@pytest.mark.parametrize("low, high", [("ss_test", "ff_test"), ("ff_test", "ss_test")])
 def test_copy_window_either_order(tmp_path, capsys, low, high):
     copies = {corner: np.full(10, 20.0) for corner in limits.COPY_CORNERS}
     copies[low] = 15 + SPREAD
@@ -177,6 +177,26 @@ def test_copy_window_either_order(tmp_path, capsys, low, high):
     assert result[f"copy_sigma_{high}_ua"] == pytest.approx(2 * math.sqrt(2.06 / 9), abs=1e-4)
     assert result["copy_low_ua"] == pytest.approx((15 - spread) * 0.99 - 0.1, abs=1e-4)
     assert result["copy_high_ua"] == pytest.approx((25 + 2 * spread) * 1.01 + 0.1, abs=1e-4)
+
+
+def test_copy_only(tmp_path, capsys):
+    write_runs(tmp_path)
+    shutil.rmtree(tmp_path / "testmode")
+    code, result, error, out = run(tmp_path, capsys, gain=False)
+    assert code == 0, error
+    assert "gain_limit_db" not in result and "guard_band_db" not in result
+    assert result["copy_low_ua"] == pytest.approx(13 * 0.99 - 0.1, abs=1e-4)
+    assert result["copy_high_ua"] == pytest.approx(29 * 1.01 + 0.1, abs=1e-4)
+    assert "| ff_test | 29.000 | 0.000 | 29.000 | 29.000 |" in out.read_text()
+
+
+def test_copy_at_the_specification_corners_refused(tmp_path, capsys):
+    # a copy run at the specification's corners is not the test condition
+    copies = {corner: np.full(10, 20.0) for corner in ("tt", "ss_hot", "ss_cold", "ff_cold")}
+    write_runs(tmp_path, copies=copies)
+    code, result, error, _ = run(tmp_path, capsys, gain=False)
+    assert code != 0 and not result
+    assert "no mismatch samples at ss_test" in error
 
 
 def test_missing_corner(tmp_path, capsys):
@@ -247,7 +267,7 @@ def test_garbled(tmp_path, capsys):
 
 def test_garbled_copy(tmp_path, capsys):
     write_runs(tmp_path)
-    shutil.copy(CASES / "limits_garbled_copy" / "run.log", sample(tmp_path, "bias_copy", "ss_hot", 8) / "run.log")
+    shutil.copy(CASES / "limits_garbled_copy" / "run.log", sample(tmp_path, "bias_copy", "ss_test", 8) / "run.log")
     code, result, error, _ = run(tmp_path, capsys)
     assert code != 0 and not result
     assert "ib_copy_ua = '20.5927e' is not a number" in error

@@ -3,6 +3,10 @@ from pathlib import Path
 
 import pytest
 
+from doc.wiring import WiringError as NetlistError
+from doc.wiring import read_netlist as read_block
+from doc.wiring import statements
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 CONFIGURATION = ROOT / "signoff" / "rapmix.toml"
@@ -16,35 +20,10 @@ SUBSTRATE = "vss"
 WELL_FARAD_PER_UM2 = 120e-18
 
 
-class NetlistError(Exception):
-    pass
-
-
 def drawn_blocks(path=CONFIGURATION):
     with path.open("rb") as stream:
         configuration = tomllib.load(stream)
     return {cell["name"]: ROOT / cell["layout"] for cell in configuration.get("cell", []) if cell.get("layout")}
-
-
-def spice_value(text, where):
-    try:
-        return float(text)
-    except ValueError:
-        raise NetlistError(f"{where}: {text!r} is not a number") from None
-
-
-def statements(path):
-    lines = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if not line.strip() or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError(f"{path}:{number}: continuation with no line before it")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-        else:
-            lines.append((number, line.strip()))
-    return lines
 
 
 def read_netlist(path, cell):
@@ -52,48 +31,10 @@ def read_netlist(path, cell):
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: no such file; make extract writes it")
-
-    ports = None
-    transistors, capacitors = [], []
-    ended = False
-    for number, line in statements(path):
-        where = f"{path}:{number}"
-        words = line.split()
-        key = words[0].lower()
-        if ended:
-            raise NetlistError(f"{where}: text after .ends")
-        if key == ".subckt":
-            if ports is not None or len(words) < 3 or words[1] != cell:
-                raise NetlistError(f"{where}: expected one .subckt {cell} with its ports")
-            ports = words[2:]
-        elif ports is None:
-            raise NetlistError(f"{where}: {words[0]} ahead of .subckt {cell}")
-        elif key == ".ends":
-            ended = True
-        elif key.startswith("x"):
-            sizes = [i for i, word in enumerate(words) if "=" in word]
-            if not sizes or sizes[0] < 3 or sizes != list(range(sizes[0], len(words))):
-                raise NetlistError(f"{where}: device line not read")
-            model = words[sizes[0] - 1]
-            values = {}
-            for word in words[sizes[0]:]:
-                name, _, value = word.partition("=")
-                values[name.lower()] = spice_value(value, where)
-            transistors.append((words[1 : sizes[0] - 1], model, values))
-        elif key.startswith(("c", "r")):
-            if len(words) != 4:
-                raise NetlistError(f"{where}: two-terminal line not read")
-            value = spice_value(words[3], where)
-            if key.startswith("c"):
-                capacitors.append((words[1], words[2], value))
-        else:
-            raise NetlistError(f"{where}: line not read")
-
-    if ports is None:
-        raise NetlistError(f"{path}: no .subckt {cell}")
-    if not ended:
-        raise NetlistError(f"{path}: cut short, no .ends")
-    return ports, transistors, capacitors
+    name, ports, devices, capacitors = read_block(path, resistors=True)
+    if name != cell:
+        raise NetlistError(f"{path}: expected one .subckt {cell} with its ports")
+    return ports, devices, capacitors
 
 
 def isolated_wells(transistors):
@@ -225,7 +166,7 @@ def test_netlist_cut_short():
 
 
 def test_netlist_garbled():
-    with pytest.raises(NetlistError, match="not a number"):
+    with pytest.raises(NetlistError, match="2.66134e-1.4. is not a capacitance"):
         case("wells_garbled", "rapmix_micro")
 
 
