@@ -140,3 +140,41 @@ def test_garbled(capsys):
     code, result, captured = run(CASES / "loop_garbled" / "loop.txt", capsys)
     assert code != 0 and not result
     assert "fields" in captured.err
+
+
+def test_clipped_loop(tmp_path, capsys):
+    # three poles at half gain: |T| never reaches 1, the phase crosses -180 degrees where |T| is far below
+    corners = (1e4, 1e6, 1e6)
+    frequency = np.geomspace(1e2, 1e10, 161)
+    write_loop(tmp_path / "loop.txt", poles(frequency, 0.5, *corners), frequency)
+    code, result, captured = run(tmp_path / "loop.txt", capsys, "--peak-name", "peak_db")
+    assert code == 0, captured.err
+    assert "pm_dm_deg" not in result
+    assert result["peak_db"] == pytest.approx(20 * math.log10(0.5), abs=0.01)
+    assert result["gm_dm_db"] == pytest.approx(pole_gain_margin(0.5, corners), abs=0.1)
+    assert "never reaches 1" in captured.out + captured.err
+
+
+def test_clipped_loop_needs_the_option(tmp_path, capsys):
+    frequency = np.geomspace(1e2, 1e10, 161)
+    write_loop(tmp_path / "loop.txt", poles(frequency, 0.5, 1e4, 1e6, 1e6), frequency)
+    code, result, captured = run(tmp_path / "loop.txt", capsys)
+    assert code != 0 and not result
+    assert "not above 1" in captured.err
+
+
+def test_clipped_loop_inverted(tmp_path, capsys):
+    frequency = np.geomspace(1e2, 1e10, 161)
+    write_loop(tmp_path / "loop.txt", poles(frequency, -0.5, 1e4, 1e6, 1e6), frequency)
+    code, result, captured = run(tmp_path / "loop.txt", capsys, "--peak-name", "peak_db")
+    assert code != 0 and not result
+    assert "not positive" in captured.err
+
+
+def test_peak_of_a_regulating_loop(tmp_path, capsys):
+    frequency = np.geomspace(1e2, 1e10, 161)
+    write_loop(tmp_path / "loop.txt", poles(frequency, 1e2, 1e4, 1e6, 1e6), frequency)
+    code, result, _ = run(tmp_path / "loop.txt", capsys, "--peak-name", "peak_db")
+    assert code == 0
+    assert result["pm_dm_deg"] == pytest.approx(22.230, abs=0.3)
+    assert result["peak_db"] == pytest.approx(40, abs=0.01)
