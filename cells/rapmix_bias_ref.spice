@@ -3,12 +3,14 @@
 * input stage replica and vb_cg
 * ib_rep is forced through a scaled copy of the switch, m1 and m2, and the loop moves m1's gate
 * until the stack takes all of it, so the loop amplifier's offset only moves rep_top
-* xrl and xra load rep_top above 2.7 MHz only, which takes the loop's phase back up
+* xrl and xra load rep_top above 1.3 MHz only, which takes the loop's phase back up
 * before it crosses. a resistor to vcm_ref would carry the amplifier's offset into
 * vcm_ref's 36 kohm, tens of mV at the if common mode
 xrl ib_rep rep_ac vss sky130_fd_pr__res_high_po w=0.5 l=4.5
-* 20 pF
+* 40 pF, in two mim layers stacked over one 100 um square. with 20 pF the loop crossed
+* in its phase dip at 2.5 MHz where the pull-up runs in triode (ss, 1.62 V, -40 C)
 xra rep_ac vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xrb vss rep_ac sky130_fd_pr__cap_mim_m3_2 w=100 l=100
 * switch at its lo-rest density
 xgs ib_rep vlo_cm cg_drain cg_drain sky130_fd_pr__nfet_01v8_lvt w=83.2 l=0.15 nf=16
 + ad=24.128 as=24.128 pd=175.68 ps=175.68
@@ -22,7 +24,7 @@ xg1 cg_drain vb_gate cg_foot cg_foot sky130_fd_pr__nfet_01v8 w=104 l=0.25 nf=20
 * m2's replica, diode as in the mixer
 xg2 cg_foot cg_foot vss vss sky130_fd_pr__nfet_01v8 w=62.4 l=0.15 nf=12
 + ad=18.096 as=18.096 pd=131.76 ps=131.76
-* loop amplifier, rep_top against vcm_ref, 3 uA tail
+* loop amplifier, rep_top against vcm_ref, 4.7 uA tail
 xga1 cg_mirror vcm_ref cg_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xga2 cg_drive ib_rep cg_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
@@ -33,7 +35,7 @@ xga4 cg_drive cg_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgt cg_tail tia_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-* output stage, 100 uA, so its pole stays well above the crossing. the pull-up may
+* output stage, 106 uA, so its pole stays well above the crossing. the pull-up may
 * run in triode, since vb_cg comes near 1.6 V at ss, 1.62 V and -40 C
 xgp vb_loop cg_drive vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8
 + ad=11.6 as=11.6 pd=84.64 ps=84.64
@@ -58,7 +60,7 @@ xqp ref_mirror ref_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2
 + ad=2.9 as=2.9 pd=21.16 ps=21.16
 xqm lo_ref ref_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2
 + ad=2.9 as=2.9 pd=21.16 ps=21.16
-* 62 uA, near m2's current per micron
+* 60 uA, near m2's current per micron
 xqd lo_ref lo_ref vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
 + ad=2.9 as=2.9 pd=21.16 ps=21.16
 
@@ -68,7 +70,7 @@ xqd lo_ref lo_ref vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
 * in triode, since vlo_cm comes within 10 mV of vdd at ss, 1.62 V and -40 C
 xlp vlo_cm lo_drive vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8
 + ad=11.6 as=11.6 pd=84.64 ps=84.64
-* one switch at its lo-rest density, 87.5 uA in 20 um
+* one switch at its lo-rest density, 90 uA in 20 um
 xls vlo_cm vlo_cm lo_source lo_source sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4
 + ad=5.8 as=5.8 pd=42.32 ps=42.32
 * 1.9 kohm, m1's vdsat plus 0.07 V, tracks id/gm of the core
@@ -78,7 +80,9 @@ xln lo_foot lo_ref vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3
 + ad=4.35 as=4.35 pd=31.74 ps=31.74
 xla1 lo_drive lo_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xla2 lo_mirror lo_foot vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+* the lo_loop bench breaks the loop across xlg, 1 kohm
+xlg lo_foot lo_sense vss sky130_fd_pr__res_high_po w=0.5 l=1.5
+xla2 lo_mirror lo_sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xla3 lo_mirror lo_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -93,7 +97,7 @@ xld vlo_cm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * source, which sits about 0.11 V above the lo-rest level. clips at vdd
 xkp vpark park_drive vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8
 + ad=11.6 as=11.6 pd=84.64 ps=84.64
-* 87.5 uA in 10 um, the density of 0.7 mA in one 80 um switch
+* 90 uA in 10 um, near the density of the whole branch in one 80 um switch
 xks vpark vpark park_source park_source sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2
 + ad=2.9 as=2.9 pd=21.16 ps=21.16
 * xlr plus the lo-average offset, set by the testmode sweep
@@ -102,7 +106,9 @@ xkn park_foot lo_ref vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3
 + ad=4.35 as=4.35 pd=31.74 ps=31.74
 xka1 park_drive lo_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xka2 park_mirror park_foot vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
+* the park_loop bench breaks the loop across xkg, 1 kohm
+xkg park_foot park_sense vss sky130_fd_pr__res_high_po w=0.5 l=1.5
+xka2 park_mirror park_sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xka3 park_mirror park_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
