@@ -3,12 +3,12 @@
 * input stage replica and vb_cg
 * ib_rep is forced through a scaled copy of the switch, m1 and m2, and the loop moves m1's gate
 * until the stack takes all of it, so the loop amplifier's offset only moves rep_top
-* xrl and xra load rep_top above 1.3 MHz only, which takes the loop's phase back up
+* xrl and its 40 pF load rep_top above 1.3 MHz only, which takes the loop's phase back up
 * before it crosses. a resistor to vcm_ref would carry the amplifier's offset into
 * vcm_ref's 36 kohm, tens of mV at the if common mode
 xrl ib_rep rep_ac vss sky130_fd_pr__res_high_po w=0.5 l=4.5
-* 40 pF, in two mim layers stacked over one 100 um square. with 20 pF the loop crossed
-* in its phase dip at 2.5 MHz where the pull-up runs in triode (ss, 1.62 V, -40 C)
+* two mim layers stacked over one 100 um square. with 20 pF the loop crossed in its
+* phase dip at 2.5 MHz where the pull-up runs in triode (ss, 1.62 V, -40 C)
 * three quarters go to vdd, so the supply ramp brings rep_ac near its level and the
 * larger capacitor does not slow the start-up
 xra rep_ac vss sky130_fd_pr__cap_mim_m3_1 w=100 l=50
