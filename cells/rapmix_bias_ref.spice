@@ -7,13 +7,13 @@
 * before it crosses. a resistor to vcm_ref would carry the amplifier's offset into
 * vcm_ref's 36 kohm, tens of mV at the if common mode
 xrl ib_rep rep_ac vss sky130_fd_pr__res_high_po w=0.5 l=4.5
-* two mim layers stacked over one 100 um square. with 20 pF the loop crossed in its
-* phase dip at 2.5 MHz where the pull-up runs in triode (ss, 1.62 V, -40 C)
+* 40 pF. with 20 pF the loop crossed in its phase dip at 2.5 MHz where the pull-up
+* runs in triode (ss, 1.62 V, -40 C)
 * three quarters go to vdd, so the supply ramp brings rep_ac near its level and the
 * larger capacitor does not slow the start-up
 xra rep_ac vss sky130_fd_pr__cap_mim_m3_1 w=100 l=50
 xrc rep_ac vdd sky130_fd_pr__cap_mim_m3_1 w=100 l=50
-xrb vdd rep_ac sky130_fd_pr__cap_mim_m3_2 w=100 l=100
+xrb rep_ac vdd sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * switch at its lo-rest density
 xgs ib_rep vlo_cm cg_drain cg_drain sky130_fd_pr__nfet_01v8_lvt w=83.2 l=0.15 nf=16
 + ad=24.128 as=24.128 pd=175.68 ps=175.68
