@@ -16,7 +16,17 @@ STATES = ("a_p", "a_n", "b_p", "b_n")
 # rapmix_seq leaves reset at 0.3 us and changes step on every 64th tck edge (10 mhz, first edge 0.35 us),
 # so steps 2 to 5 start at 13.05, 19.45, 25.85 and 32.25 us; each window is 4 whole tone cycles
 # from 2.2 us into its step to 0.2 us before the next change
-WINDOWS = ((15.25e-6, 19.25e-6), (21.65e-6, 25.65e-6), (28.05e-6, 32.05e-6), (34.45e-6, 38.45e-6))
+FIRST_STEP = 13.05e-6
+STEP = 6.4e-6
+SETTLE = 2.2e-6
+GUARD = 0.2e-6
+
+
+def windows(first_step=FIRST_STEP):
+    return tuple(
+        (first_step + i * STEP + SETTLE, first_step + (i + 1) * STEP - GUARD) for i in range(len(STATES))
+    )
+
 
 # test_en, park_sel, mux1, mux0 in each state
 CONTROLS = ("v(test_en)", "v(park_sel)", "v(mux1)", "v(mux0)")
@@ -49,18 +59,19 @@ def check_controls(table, windows):
                 )
 
 
-def measure(directory, frequency=FREQUENCY, windows=WINDOWS):
+def measure(directory, frequency=FREQUENCY, first_step=FIRST_STEP):
     path = directory / "tm.txt"
     table = load(path, "time")
     sense = table.real("v(sense)")
     rf = table.real("v(rf)")
 
-    check_controls(table, windows)
+    spans = windows(first_step)
+    check_controls(table, spans)
 
     # sense amplitude signed by its phase against the rf tone
     amplitudes = []
     references = []
-    for start, stop in windows:
+    for start, stop in spans:
         reference = table.phasor(rf, frequency, start, stop)
         if abs(reference) == 0:
             raise MeasureError(f"{path}: no {frequency:g} Hz tone at v(rf) from {start:g} to {stop:g} s")
@@ -85,15 +96,14 @@ def main(argv=None):
     arguments = parser("measure.testmode", "Test-mode gain prediction from tm.txt against the gain from cg.txt.")
     arguments.add_argument("--frequency", type=float, default=FREQUENCY)
     arguments.add_argument(
-        "--windows",
+        "--first-step",
         type=float,
-        nargs=8,
+        default=FIRST_STEP,
         metavar="T",
-        default=[t for window in WINDOWS for t in window],
-        help="start and stop, s, of the A_p, A_n, B_p and B_n windows",
+        help="start of the A_p step, s; the four steps follow at 6.4 us",
     )
     return run(
-        lambda args: measure(folder(args), args.frequency, list(zip(args.windows[0::2], args.windows[1::2]))),
+        lambda args: measure(folder(args), args.frequency, args.first_step),
         arguments,
         argv,
     )

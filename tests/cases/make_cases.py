@@ -223,3 +223,11 @@ quad_capacitors = [
     ("vdd", "vss", "5.43781e-14"),
 ]
 netlist("wells_two", "rapmix_quad", quad_ports, quad, quad_capacitors)
+
+# testmode sample deck, stepped controls from 0.2 us, stopped at 20 us in b_p
+time = uneven(20e-6, 100e-9)
+step = np.searchsorted(np.array([0.0, 0.2, 6.6, 13.0, 19.4]) * 1e-6, time, "right") - 1
+codes = np.array([(0, 0, 0, 0), (1, 0, 0, 1), (1, 0, 1, 0), (1, 1, 0, 1), (1, 1, 1, 0)])[step]
+rf = 0.01 * np.sin(2 * math.pi * 1e6 * time)
+sense = 0.9 + 0.02 * np.sin(2 * math.pi * 1e6 * time) * np.where(codes[:, 1] == 0, 1, -1)
+save("testmode_samples_truncated", "tm.txt", lines(tester, [time, rf, sense, *(1.8 * codes.T)]))
