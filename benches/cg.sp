@@ -30,7 +30,7 @@ set wr_vecnames
 set numdgt=12
 save v(rf) v(if_p) v(if_n)
 
-tran 5p 100n 0 5p
+tran 10p 100n 0 10p
 wrdata cg.txt v(rf) v(if_p) v(if_n)
 
 * quad parked in state a, lo at rest, rf at the if
@@ -38,7 +38,7 @@ alterparam lo_emf=0
 alterparam rf_freq=40e6
 alterparam park=1
 reset
-tran 5p 100n 0 5p
+tran 0.1n 100n 0 0.1n
 wrdata parked.txt v(rf) v(if_p) v(if_n)
 .endc
 .end

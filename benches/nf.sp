@@ -29,7 +29,7 @@ set wr_vecnames
 set numdgt=12
 save v(rf_src) v(rf) v(if_p) v(if_n)
 
-tran 5p 100n 0 5p
+tran 10p 100n 0 10p
 wrdata cg.txt v(rf_src) v(rf) v(if_p) v(if_n)
 
 * parked in state a, lo at rest
@@ -37,7 +37,7 @@ alterparam lo_emf=0
 alterparam rf_freq=40e6
 alterparam park=1
 reset
-tran 5p 100n 0 5p
+tran 0.1n 100n 0 0.1n
 wrdata parked.txt v(rf_src) v(rf) v(if_p) v(if_n)
 
 noise v(if_p,if_n) vrf dec 20 1meg 1g

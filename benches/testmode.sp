@@ -42,7 +42,7 @@ set wr_vecnames
 set numdgt=12
 
 save v(rf) v(if_p) v(if_n)
-tran 5p 100n 0 5p
+tran 10p 100n 0 10p
 wrdata cg.txt v(rf) v(if_p) v(if_n)
 
 * test mode, lo at rest
@@ -51,7 +51,7 @@ alterparam rf_freq=1e6
 alterparam tm=1
 reset
 save v(rf) v(sense) v(test_en) v(park_sel) v(mux1) v(mux0) v(done) v(xdut.gate_p) v(xdut.gate_n) v(xdut.vpark) i(vsup)
-tran 5n 39u 0 5n
+tran 20n 39u 0 20n
 wrdata tm.txt v(rf) v(sense) v(test_en) v(park_sel) v(mux1) v(mux0)
 
 * park levels and supply current, dr11
