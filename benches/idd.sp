@@ -25,7 +25,7 @@ vmux0 mux0_src 0 0
 .control
 set num_threads=1
 save i(vsup)
-tran 5p 30n 0 5p
+tran 10p 30n 0 10p
 meas tran idd_avg avg i(vsup) from=10n to=30n
 if idd_avg = 0
   echo "error: idd average not measured"

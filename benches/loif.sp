@@ -28,7 +28,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(lo_p) v(lo_n) v(if_p) v(if_n)
-tran 5p 60n 0 5p
+tran 10p 60n 0 10p
 wrdata loif.txt v(lo_p) v(lo_n) v(if_p) v(if_n)
 .endc
 .end
