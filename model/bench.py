@@ -23,6 +23,12 @@ IF_FREQUENCY = 40e6
 RF_EMF = 0.02
 LO_EMF = 0.632
 
+# largest step of the transistor runs that give the common-source level and the conversion gain;
+# the two-tone runs and every run of the verilog-a model keep 5 ps, because 10 ps moved the
+# transistors' intercept by 0.02 dB and the model's conversion gain by 0.03 dB at ss_hot
+LO_STEP = "10p"
+FINE_STEP = "5p"
+
 # block runs at baseband, so the steps stay long
 BASEBAND_LOW = 40e6
 BASEBAND_HIGH = 50e6
@@ -207,7 +213,7 @@ def level_deck(header, netlist):
 alterparam lo_emf={LO_EMF}
 reset
 save v(out_p) v(out_n)
-tran 5p {LEVEL_STOP:g} 0 5p
+tran {LO_STEP} {LEVEL_STOP:g} 0 {LO_STEP}
 wrdata level.txt v(out_p) v(out_n)
 .endc
 .end
@@ -253,7 +259,7 @@ alterparam emf_low={TWO_TONE_EMF}
 alterparam emf_high={TWO_TONE_EMF}
 reset
 save v(rf) v(if_p) v(if_n)
-tran 5p {TWO_TONE_STOP:g} 0 5p
+tran {FINE_STEP} {TWO_TONE_STOP:g} 0 {FINE_STEP}
 wrdata mixer.txt v(rf) v(if_p) v(if_n)
 .endc
 .end
@@ -275,11 +281,11 @@ vrf2 rf_mid 0 dc 0 sin(0 {TWO_TONE_EMF:g} {HIGH_TONE:g})
 {CONTROL_PINS}"""
 
 
-def conversion_control(name, first="", stop=100e-9):
+def conversion_control(name, step, first="", stop=100e-9):
     return f""".control
 {first}{SETTINGS}
 save v(rf) v(if_p) v(if_n)
-tran 5p {stop:g} 0 5p
+tran {step} {stop:g} 0 {step}
 wrdata {name}.txt v(rf) v(if_p) v(if_n)
 .endc
 .end
@@ -294,7 +300,7 @@ def reference_deck(header, netlist):
 .include {decks.TOP}
 .include {decks.RIG}
 {conversion_sources()}
-{conversion_control("reference")}"""
+{conversion_control("reference", LO_STEP)}"""
 
 
 def model_card(parameters, name="rapmix_fit"):
@@ -309,7 +315,7 @@ def model_deck(parameters, osdi, vdd):
 {model_card(parameters)}
 .param vdd={vdd}
 {conversion_sources()}
-{conversion_control("model", first)}"""
+{conversion_control("model", FINE_STEP, first)}"""
 
 
 def model_tones_deck(parameters, osdi, vdd, name):
@@ -319,7 +325,7 @@ def model_tones_deck(parameters, osdi, vdd, name):
 {model_card(parameters)}
 .param vdd={vdd}
 {two_tone_sources()}
-{conversion_control(name, first, TWO_TONE_STOP)}"""
+{conversion_control(name, FINE_STEP, first, TWO_TONE_STOP)}"""
 
 
 def environment():
