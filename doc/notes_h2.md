@@ -13,7 +13,12 @@ The sample deck's nominal prediction error agrees with the co-simulated deck's w
 | ss_cold | −0.1036 | −0.1039 | −0.0003 | −0.1004 | −0.1009 | −0.0005 |
 | ff_cold | −0.4029 | −0.4031 | −0.0002 | −0.4025 | −0.4028 | −0.0003 |
 
-Ten samples at ff_cold on the kept sample deck (`signoff sim signoff/rapmix.toml testmode_samples --corner ff_cold`) met all three rows: pred_err_db −0.546 to −0.124 dB, cg_db 12.726 to 13.250 dB and a sigma of 0.184 dB. The samples at tt, ss_hot and ss_cold were not run on this revision.
+The kept sample deck was run with its ten samples at ss_hot, where the nominal error is largest, and at ff_cold (`signoff sim signoff/rapmix.toml testmode_samples --corner ss_hot` and `--corner ff_cold`). Every sample met the three rows. The samples at tt and ss_cold were not run on this revision.
+
+| Corner | pred_err_db (dB) | cg_db (dB) | Sigma of cg_db (dB) |
+|---|---|---|---|
+| ss_hot | +0.764 to +0.893 | 10.328 to 10.831 | 0.175 |
+| ff_cold | −0.546 to −0.124 | 12.726 to 13.250 | 0.184 |
 
 ## Step settings
 
@@ -292,6 +297,6 @@ A run of mismatch sample 9 at ff_cold on the previous bias reached its operating
 |---|---|---|---|
 | ff_cold, nominal, `signoff sim signoff/rapmix.toml testmode --corner ff_cold --samples 0` | co-simulated, 5 ps and 5 ns | dynamic gmin stepping | dynamic gmin stepping |
 | ff_cold, sample 9, copy of the nominal sample-deck run folder with MC_MM_SWITCH=1 and seed 9 | sample deck, 5 ps and 5 ns | true gmin stepping, after dynamic gmin stepping failed | dynamic gmin stepping |
-| ff_cold, sample 9 of `signoff sim signoff/rapmix.toml testmode_samples --corner ff_cold`, ten samples | sample deck as kept, 10 ps and 20 ns | true gmin stepping, after dynamic gmin stepping failed | dynamic gmin stepping |
+| ff_cold, sample 9 of `signoff sim signoff/rapmix.toml testmode_samples --corner ff_cold` | sample deck as kept, 10 ps and 20 ns | true gmin stepping, after dynamic gmin stepping failed | dynamic gmin stepping |
 
 No run.log of the runs behind these notes (cg, nf, loif, iip3, idd, s11, tia_loop, bias_loop, startup, testmode and the sample deck at the four corners, about a hundred runs) contains "Transient op", and the ones that needed source stepping completed it. The sample deck starts its control pins low and holds test and rst_n high, which is the sequencer's idle step under a tester, so its operating point is found in that defined state. rapmix_test holds no latch, since it decodes its controls with static gates, and the co-simulated sequencer's outputs are gated by test, which is low at the operating point of both of that deck's runs. The case was therefore left as it is, with no initial condition added. The previous bias could rest with vlo_cm and its replica stack at zero (design failures, vlo_cm and the replica stack could both rest at zero), which may be what the fallback met, but that was not run again on the old circuit.
