@@ -299,4 +299,4 @@ A run of mismatch sample 9 at ff_cold on the previous bias reached its operating
 | ff_cold, sample 9, copy of the nominal sample-deck run folder with MC_MM_SWITCH=1 and seed 9 | sample deck, 5 ps and 5 ns | true gmin stepping, after dynamic gmin stepping failed | dynamic gmin stepping |
 | ff_cold, sample 9 of `signoff sim signoff/rapmix.toml testmode_samples --corner ff_cold` | sample deck as kept, 10 ps and 20 ns | true gmin stepping, after dynamic gmin stepping failed | dynamic gmin stepping |
 
-No run.log of the runs behind these notes (cg, nf, loif, iip3, idd, s11, tia_loop, bias_loop, startup, testmode and the sample deck at the four corners, about a hundred runs) contains "Transient op", and the ones that needed source stepping completed it. The sample deck starts its control pins low and holds test and rst_n high, which is the sequencer's idle step under a tester, so its operating point is found in that defined state. rapmix_test holds no latch, since it decodes its controls with static gates, and the co-simulated sequencer's outputs are gated by test, which is low at the operating point of both of that deck's runs. The case was therefore left as it is, with no initial condition added. The previous bias could rest with vlo_cm and its replica stack at zero (design failures, vlo_cm and the replica stack could both rest at zero), which may be what the fallback met, but that was not run again on the old circuit.
+No run.log of the runs behind these notes (cg, nf, loif, iip3, idd, s11, tia_loop, bias_loop, startup, testmode and the sample deck at the four corners, and the samples at ss_hot and ff_cold, more than a hundred runs) contains "Transient op", and the ones that needed source stepping completed it. The sample deck starts its control pins low and holds test and rst_n high, which is the sequencer's idle step under a tester, so its operating point is found in that defined state. rapmix_test holds no latch, since it decodes its controls with static gates, and the co-simulated sequencer's outputs are gated by test, which is low at the operating point of both of that deck's runs. The case was therefore left as it is, with no initial condition added. The previous bias could rest with vlo_cm and its replica stack at zero (design failures, vlo_cm and the replica stack could both rest at zero), which may be what the fallback met, but that was not run again on the old circuit.
