@@ -3,7 +3,7 @@ CORNER ?= tt
 JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ANALOG := $(shell grep -l '^kind = "analog"' $(CONFIGS))
-BENCHES := cg s11 iip3 idd tia_loop startup testmode nf loif model seq_sim seq_flow
+BENCHES := cg s11 iip3 idd tia_loop bias_loop lo_loop park_loop core_loop startup testmode testmode_samples nf loif model seq_sim seq_flow
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/rapmix_*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 COSIM := build/cosim/rapmix_seq_cosim.so
@@ -59,12 +59,18 @@ lock:
 $(addprefix sim-,$(BENCHES)): sim-%: deps layout cosim $(MODEL_OSDI)
 	signoff sim signoff/rapmix.toml $* --corner $(CORNER)
 
+# a row missed at a crossing is the record's finding, so every run is made before the status is returned
+CROSSINGS := ss_cold,ff_hot_low,ss_passive_low,ff_passive_high
 crossings: deps layout cosim
 	mkdir -p build/crossings
-	signoff sim benches/crossings.toml s11 cg tia_loop startup testmode -j $(JOBS) --samples 0 --corner ss_cold,ff_hot_low,ss_passive_low,ff_passive_high --out build/crossings/blocks > build/crossings/blocks.txt 2>&1 || { cat build/crossings/blocks.txt; exit 1; }
-	cat build/crossings/blocks.txt
-	signoff sim benches/crossings.toml testmode -j $(JOBS) --samples 0 --corner tt_low,tt_high --out build/crossings/supply > build/crossings/supply.txt 2>&1 || { cat build/crossings/supply.txt; exit 1; }
-	cat build/crossings/supply.txt
+	status=0; \
+	signoff sim benches/crossings.toml s11 cg tia_loop testmode -j $(JOBS) --samples 0 --corner $(CROSSINGS) --out build/crossings/blocks > build/crossings/blocks.txt 2>&1 || status=1; \
+	cat build/crossings/blocks.txt; \
+	signoff sim benches/crossings.toml testmode -j $(JOBS) --samples 0 --corner tt_low,tt_high --out build/crossings/supply > build/crossings/supply.txt 2>&1 || status=1; \
+	cat build/crossings/supply.txt; \
+	signoff sim benches/crossings.toml startup bias_loop lo_loop park_loop core_loop -j $(JOBS) --samples 0 --corner $(CROSSINGS),tt_low,tt_high --out build/crossings/bias > build/crossings/bias.txt 2>&1 || status=1; \
+	cat build/crossings/bias.txt; \
+	test $$status -eq 0 || { echo "a run above failed or a row missed at a crossing"; exit 1; }
 
 headroom: deps
 	signoff sim benches/design.toml headroom --schematic -j $(JOBS) --corner tt,ss_hot,ss_cold,ff_cold --out build/headroom
@@ -90,7 +96,7 @@ tester-copy: deps layout
 tester-limits: deps layout cosim
 	rm -rf build/tester-limits && mkdir -p build/tester-limits
 	status=0; \
-	signoff sim benches/tester.toml testmode -j $(JOBS) --seed $(COPY_SEED) --samples 10 --corner tt,ss_test,ff_test,ss_hot,ss_cold,ff_cold --out build/tester-limits/testmode > build/tester-limits/testmode.txt 2>&1 || status=1; \
+	signoff sim benches/tester.toml testmode_samples -j $(JOBS) --seed $(COPY_SEED) --samples 10 --corner tt,ss_test,ff_test,ss_hot,ss_cold,ff_cold --out build/tester-limits/testmode > build/tester-limits/testmode.txt 2>&1 || status=1; \
 	cat build/tester-limits/testmode.txt; \
 	$(COPY_RUN) || status=1; \
 	cat build/tester-limits/bias_copy.txt; \

@@ -30,6 +30,8 @@ PROCESSES = {
 # the tester sees a part only at the test condition, so the copy window comes from there
 COPY_CORNERS = ("tt", "ss_test", "ff_test")
 
+# the mismatch samples run the testmode bench's sample deck
+GAIN_BENCH = "testmode_samples"
 GAIN = "cg_db"
 ERROR = "pred_err_db"
 COPY = "ib_copy_ua"
@@ -178,8 +180,8 @@ def limits(testmode, bias_copy, limits_file):
     else:
         minimum = spec_gain(limits_file)
         gain_corners = sorted({corner for test, worst in PROCESSES.values() for corner in (test, *worst)})
-        gain = {corner: samples(testmode, "testmode", corner, GAIN) for corner in gain_corners}
-        error = {test: samples(testmode, "testmode", test, ERROR) for test, _ in PROCESSES.values()}
+        gain = {corner: samples(testmode, GAIN_BENCH, corner, GAIN) for corner in gain_corners}
+        error = {test: samples(testmode, GAIN_BENCH, test, ERROR) for test, _ in PROCESSES.values()}
         count = sample_count(gain, error, copy)
     factor = tolerance_factor(count)
 

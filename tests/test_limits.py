@@ -33,7 +33,7 @@ COPIES = {"tt": 20.0, "ss_test": 13.0, "ff_test": 29.0}
 
 def write_testmode(root, corner, gains, errors):
     for number, (gain, error) in enumerate(zip(gains, errors), 1):
-        folder = root / "spec" / "testmode" / f"{corner}_sample_{number}"
+        folder = root / "spec" / "testmode_samples" / f"{corner}_sample_{number}"
         folder.mkdir(parents=True)
         (folder / "run.log").write_text("idd_park_ma = 3.28569\nidd_park_ma = 3.28556\ndone_v = 1.8\n")
         (folder / "post.log").write_text(
@@ -69,7 +69,8 @@ def run(root, capsys, gain=True):
 
 
 def sample(root, bench, corner, number):
-    return root / bench / "spec" / bench / f"{corner}_sample_{number}"
+    run = "testmode_samples" if bench == "testmode" else bench
+    return root / bench / "spec" / run / f"{corner}_sample_{number}"
 
 
 def test_tolerance_factor_table():
@@ -243,7 +244,7 @@ def test_unpaired_sample(tmp_path, capsys):
 
 def test_unnumbered_sample(tmp_path, capsys):
     write_runs(tmp_path)
-    sample(tmp_path, "testmode", "tt", 3).rename(tmp_path / "testmode" / "spec" / "testmode" / "tt_sample_3x")
+    sample(tmp_path, "testmode", "tt", 3).rename(tmp_path / "testmode" / "spec" / "testmode_samples" / "tt_sample_3x")
     code, result, error, _ = run(tmp_path, capsys)
     assert code != 0 and not result
     assert "'3x' is not a whole number" in error
