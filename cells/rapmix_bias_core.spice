@@ -15,35 +15,35 @@ xpb1 core_drain mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 nf=4
 xpb2 core_drain mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 nf=4
 + ad=5.8 as=5.8 pd=42.32 ps=42.32
 * 60/0.15 at 50 uA, 1.6 mV of offset
-xma core_gate core_gate vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12
-+ ad=17.4 as=17.4 pd=127 ps=127
+xma core_gate core_gate vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24
++ ad=34.8 as=34.8 pd=253.9 ps=253.9
 * eight times xma, so xrc sees about 75 mV and the pair's offset moves the core
 * by about 1.5% per mV
-xmb1 core_drain core_gate core_source vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12
-+ ad=17.4 as=17.4 pd=127 ps=127
-xmb2 core_drain core_gate core_source vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12
-+ ad=17.4 as=17.4 pd=127 ps=127
-xmb3 core_drain core_gate core_source vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12
-+ ad=17.4 as=17.4 pd=127 ps=127
-xmb4 core_drain core_gate core_source vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12
-+ ad=17.4 as=17.4 pd=127 ps=127
-xmb5 core_drain core_gate core_source vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12
-+ ad=17.4 as=17.4 pd=127 ps=127
-xmb6 core_drain core_gate core_source vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12
-+ ad=17.4 as=17.4 pd=127 ps=127
-xmb7 core_drain core_gate core_source vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12
-+ ad=17.4 as=17.4 pd=127 ps=127
-xmb8 core_drain core_gate core_source vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12
-+ ad=17.4 as=17.4 pd=127 ps=127
+xmb1 core_drain core_gate core_source vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24
++ ad=34.8 as=34.8 pd=253.9 ps=253.9
+xmb2 core_drain core_gate core_source vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24
++ ad=34.8 as=34.8 pd=253.9 ps=253.9
+xmb3 core_drain core_gate core_source vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24
++ ad=34.8 as=34.8 pd=253.9 ps=253.9
+xmb4 core_drain core_gate core_source vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24
++ ad=34.8 as=34.8 pd=253.9 ps=253.9
+xmb5 core_drain core_gate core_source vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24
++ ad=34.8 as=34.8 pd=253.9 ps=253.9
+xmb6 core_drain core_gate core_source vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24
++ ad=34.8 as=34.8 pd=253.9 ps=253.9
+xmb7 core_drain core_gate core_source vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24
++ ad=34.8 as=34.8 pd=253.9 ps=253.9
+xmb8 core_drain core_gate core_source vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24
++ ad=34.8 as=34.8 pd=253.9 ps=253.9
 * about 1.5 kohm, set for rin at tt
-xrc core_source vss vss sky130_fd_pr__res_high_po w=1 l=3.2
+xrc core_source vss vss sky130_fd_pr__res_high_po w=1 l=3.05
 
 * core amplifier
 * three of xma's fingers a side, about 10 uA, to slew mirror_gate within the start-up budget
-xca1 amp_out core_gate vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3
-+ ad=4.35 as=4.35 pd=31.74 ps=31.74
-xca2 amp_mirror core_drain vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3
-+ ad=4.35 as=4.35 pd=31.74 ps=31.74
+xca1 amp_out core_gate vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6
++ ad=8.7 as=8.7 pd=63.48 ps=63.48
+xca2 amp_mirror core_drain vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6
++ ad=8.7 as=8.7 pd=63.48 ps=63.48
 xca3 amp_mirror amp_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2
 + ad=2.32 as=2.32 pd=17.16 ps=17.16
 xca4 amp_out amp_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2
