@@ -40,10 +40,10 @@ xrc core_source vss vss sky130_fd_pr__res_high_po w=1 l=3.05
 
 * core amplifier
 * three of xma's fingers a side, about 10 uA, to slew mirror_gate within the start-up budget
-xca1 amp_out core_gate vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6
-+ ad=8.7 as=8.7 pd=63.48 ps=63.48
-xca2 amp_mirror core_drain vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6
-+ ad=8.7 as=8.7 pd=63.48 ps=63.48
+xca1 amp_out core_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
++ ad=11.6 as=11.6 pd=84.64 ps=84.64
+xca2 amp_mirror core_drain vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
++ ad=11.6 as=11.6 pd=84.64 ps=84.64
 xca3 amp_mirror amp_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2
 + ad=2.32 as=2.32 pd=17.16 ps=17.16
 xca4 amp_out amp_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2
@@ -52,7 +52,8 @@ xca4 amp_out amp_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2
 xcb amp_out mirror_gate vss sky130_fd_pr__res_high_po w=1 l=2
 * about 20 kohm from core_drain to core_gate. it carries no current once the amplifier
 * has settled, and lowers core_drain's impedance so its pole sits above the crossing
-xcx core_drain core_gate vss sky130_fd_pr__res_high_po w=1 l=60
+xcx1 core_drain core_damp vss sky130_fd_pr__res_high_po w=0.35 l=6.5
+xcx2 core_damp core_gate vss sky130_fd_pr__res_high_po w=0.35 l=6.5
 * dominant pole, 1.8 pF
 xcc mirror_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
@@ -61,8 +62,8 @@ xcc mirror_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xsu1 start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * wide, since core_gate sits near its threshold at ff and -40 C
-xsu2 start core_gate vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6
-+ ad=6.96 as=6.96 pd=51.48 ps=51.48
+xsu2 start core_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
++ ad=4.64 as=4.64 pd=34.32 ps=34.32
 xsu3 mirror_gate start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
