@@ -64,7 +64,7 @@ xsu1 start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5
 * wide, since core_gate sits near its threshold at ff and -40 C
 xsu2 start core_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
 + ad=4.64 as=4.64 pd=34.32 ps=34.32
-xsu3 mirror_gate start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xsu3 amp_out start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * current outputs, pmos units
