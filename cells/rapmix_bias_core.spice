@@ -35,8 +35,9 @@ xmb7 core_drain core_gate core_source vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 n
 + ad=34.8 as=34.8 pd=253.9 ps=253.9
 xmb8 core_drain core_gate core_source vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24
 + ad=34.8 as=34.8 pd=253.9 ps=253.9
-* about 1.5 kohm, set for rin at tt
-xrc core_source vss vss sky130_fd_pr__res_high_po w=1 l=3.05
+* about 1.4 kohm, set for rin at tt. 2.85 um wide, since the contact heads' mismatch
+* took 2% of the core current at w=1
+xrc core_source vss vss sky130_fd_pr__res_high_po w=2.85 l=10.75
 
 * core amplifier
 * three of xma's fingers a side, about 10 uA, to slew mirror_gate within the start-up budget

@@ -73,7 +73,7 @@ proc to_trunk {net y x} {
 
 # floorplan
 set vdd_spine 106.3
-set resistor_x 2.5
+set resistor_x 2.3
 set core_x 35.0
 set core_rows {4.1 12.3}
 set array_x 53.8
@@ -188,6 +188,8 @@ proc dummy_cell {cx y} {
     rect m1 [expr {[cgate $cx 2 1] - 0.145}] [expr {$y + 2.66}] [expr {$x + 0.115}] [expr {$y + 2.89}]
 }
 
+set row1 [lindex $core_rows 0]
+set row2 [lindex $core_rows 1]
 foreach y $core_rows {
     set x $core_left
     foreach {nf kind} $core_cells {
@@ -214,13 +216,11 @@ foreach y $core_rows {
     }
 
     # core_source, core_drain, vss and the two core_gate tracks of the row
-    track m2 [expr {$y + 1.5}] 3.8 [expr {$core_right - 1.0}]
+    track m2 [expr {$y + 1.5}] [expr {$y == $row2 ? $resistor_x - 0.2 : 3.8}] [expr {$core_right - 1.0}]
     track m2 [expr {$y - 1.5}] 0.1 $core_right
     via 1 0.3 [expr {$y - 1.5}]
     foreach side {-1 1} {track m2 [expr {$y + $side * 2.875}] [expr {$core_left + 1.0}] $core_right}
 }
-set row1 [lindex $core_rows 0]
-set row2 [lindex $core_rows 1]
 
 # the rows joined: core_source on the left, core_drain and core_gate on the right
 set x_source 4.0
@@ -244,13 +244,11 @@ rect m3 [expr {$x_gate - 0.25}] [expr {$row1 + 2.575}] [expr {$x_gate + 0.25}] [
 via 2 $x_gate [expr {$row1 + 2.875}]
 via 2 $x_gate [expr {$row2 - 2.875}]
 
-# the kit has no generator for a 1 um high-poly resistor, so the 1.41 um one
-# draws it at w 1; extraction reads it back as the generic device
-set resistor_cell [device sky130_fd_pr__res_high_po_1p41 w 1 l 3.05 guard 0]
+# xrc between row 1's vss and row 2's core_source
+set resistor_cell [device sky130_fd_pr__res_high_po_2p85 w 2.85 l 10.75 guard 0]
 place_origin $resistor_cell $resistor_x 8.2
-via 1 $resistor_x [expr {$row1 + 1.5}]
-via 1 $resistor_x [expr {$row2 - 1.5}]
-track m2 [expr {$row1 + 1.5}] [expr {$resistor_x - 0.2}] 4.2
+via 1 $resistor_x [expr {$row1 - 1.5}]
+via 1 $resistor_x [expr {$row2 + 1.5}]
 
 # xcx in two halves, core_drain to core_damp to core_gate
 set damper_cell [device sky130_fd_pr__res_high_po_0p35 w 0.35 l 6.5 guard 0]
@@ -473,11 +471,11 @@ foreach {net low high} [list \
 }
 
 # taps, rails and wells
-tap p 1.0 141.0 0.0
+tap p 5.0 141.0 0.0
 track m1 0.0 0.0 142.8
-tap p 4.5 66.0 8.2
+tap p 5.0 66.0 8.2
 track m1 8.2 0.0 66.0
-tap p 1.0 66.0 16.4
+tap p 5.0 66.0 16.4
 track m1 16.4 0.0 66.0
 for {set k 0} {$k <= 4} {incr k} {
     set y [expr {$array_y - 3.75 + $row_pitch * $k}]
@@ -506,7 +504,7 @@ pin ib_copy m2 106.4 [expr {$array_y + $row_pitch + 2.0}] 4
 pin vdd m1 0.3 [expr {$array_y + 1.5 * $row_pitch}] 5
 pin vss m1 0.3 4.0 6
 # a bench probes core_source by name
-pin core_source m2 [expr {$resistor_x + 1.0}] [expr {$row1 + 1.5}] 0
+pin core_source m2 [expr {$x_source + 0.6}] [expr {$row1 + 1.5}] 0
 pin amp_out m3 [trunk_x amp_out] 8.0 0
 pin mirror_gate m3 [trunk_x mirror_gate] 16.0 0
 
