@@ -22,7 +22,7 @@ vpsel psel_src 0 0
 vmux1 mux1_src 0 0
 vmux0 mux0_src 0 0
 
-* probe across the 1 kohm break resistor xcb, which the 0 V source shorts
+* probe across the break resistor xcb, which the 0 V source shorts
 vbreak xdut.xbias.xcore.mirror_gate xdut.xbias.xcore.amp_out dc 0 ac 0
 iinject 0 xdut.xbias.xcore.mirror_gate dc 0 ac 0
 

@@ -162,7 +162,7 @@ foreach nf {2 4 12 48} {
     dict set nfet_cells $nf [device sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf $nf guard 0]
 }
 
-# gate bars over the pads of fingers first..last, top pads on odd fingers
+# gate bars over the pads of fingers first to last, top pads on odd fingers
 proc gate_bars {cx nf first last y} {
     set top_first [expr {$first % 2 ? $first : $first + 1}]
     set top_last [expr {$last % 2 ? $last : $last - 1}]
@@ -329,7 +329,8 @@ rect m3 [expr {$amp_jog - 0.25}] 2.4 [expr {$amp_jog + 0.25}] [expr {$row1 + 1.8
 via 2 $amp_jog [expr {$row1 + 1.5}]
 via 2 $amp_jog 2.7
 
-# loop break xcb, amp_out below, mirror_gate above
+# loop break xcb, amp_out below, mirror_gate above. the kit has no generator for
+# a 1 um high-poly resistor, so the 1.41 um one draws it at w 1
 set break_x 102.5
 set break_cell [device sky130_fd_pr__res_high_po_1p41 w 1 l 2 guard 0]
 place_origin $break_cell $break_x 12.0
