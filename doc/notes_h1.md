@@ -94,11 +94,33 @@ The core_loop bench breaks the loop across xcb (1.3 kΩ between amp_out and mirr
 
 Extracted core, `signoff sim signoff/rapmix.toml core_loop startup --samples 0` at the four corners and `signoff sim benches/crossings.toml` at the crossings. The previous core took 2.4 to 4.3 µs at the corners and 6.22 µs at ff_hot_low. With the core held at zero (a 1 Ω resistor from core_gate to ground in a design copy of the tt startup run) measure.settle still refuses the run, because the final current is below its floor.
 
+## Results of the matched core
+
+Extracted unless the run says otherwise. The four corners are tt, ss_hot, ss_cold and ff_cold.
+
+| Row or figure | Result | Target | Run |
+|---|---|---|---|
+| rin_ohm | 38.85 (ff_cold) to 53.00 Ω (ss_hot) | 42.5 to 53 Ω, missed at ff_cold | `signoff sim signoff/rapmix_micro.toml micro_rin`, four corners (schematic core) |
+| rin_mismatch | 37.48 to 55.49 Ω, 22 of 40 outside | 42.5 to 53 Ω, missed | the same run with its ten samples a corner |
+| s11 | −10.67 (tt), −10.04 (ss_hot), −9.92 (ss_cold), −10.76 dB (ff_cold) | −10 dB, missed at ss_cold | `signoff sim build/h1/rapmix_samples.toml s11`, four corners |
+| s11_mismatch | −10.83 to −9.70 dB, worst ss_cold sample 7; 14 of 40 above −10 dB | −9 dB row met; −10 dB target missed | the same run |
+| cg | 11.75 (tt), 10.99 (ss_hot), 11.22 (ss_cold), 12.37 dB (ff_cold), spread 1.38 dB | spread 1.0 dB, missed | `signoff sim signoff/rapmix.toml cg --samples 0`, four corners |
+| cg sigma over ten samples | 0.22 (tt), 0.20 (ss_hot), 0.29 (ss_cold), 0.29 dB (ff_cold) | 0.4 dB | `signoff sim build/h1/rapmix_samples.toml cg --schematic`, four corners, ten samples each (the whole mixer from its schematics) |
+| idd at 1.8 V, 27 C | 4.01 (tt), 3.53 (ss), 4.56 mA (ff) | 5 mA at ff | `signoff sim signoff/rapmix.toml idd` |
+| bias_start | 0.93 to 1.21 µs (corners), 0.75 to 1.28 µs (crossings) | 2 µs | startup bench, corners and crossings |
+| core_amp_pm | 71.0 to 75.7° (corners), 66.7 to 91.4° (crossings) | 45° | core_loop bench, corners and crossings |
+| bias_pm | 59.4 to 63.2° | 45° | `signoff sim signoff/rapmix.toml bias_loop --samples 0`, four corners, before xrc was widened |
+| ib_copy_ua | 24.8 to 26.7 (tt), 27.2 to 28.9 (ss_hot), 17.6 to 19.3 (ss_cold), 22.9 to 25.1 µA (ff_cold) | 16.5 to 30 µA | `signoff sim signoff/rapmix_bias_core.toml bias_copy`, four corners, ten samples each |
+
+With Rin following the resistor, Rf/Rin is nearly the same at every corner, so the gain spread is the RF-only loss alone: 1.45 dB at ss_hot against 0.13 dB at ff_cold. Moving every corner's Rin together does not change the spread, and lowering it far enough to hold S11 at −10 dB on the ss_cold samples (about 6 Ω) would take ff_cold below rin_ohm's 35 Ω floor. The three rows wait on tracking that no core geometry gave on the extracted input stage.
+
 ## Drawn core
 
-| Block | Matching | Area (µm²) |
-|---|---|---|
-| rapmix_bias_core | PMOS mirror unchanged (20 units of 20/4 µm in four rows of five, two dummy fingers at each end of every row), moved up by 8.2 µm. Core pair in two equal rows, each a two-finger dummy, 48 xmb fingers, xma's 12 fingers, 48 xmb fingers and a two-finger dummy, so each row holds half of every device about one centroid. Amplifier inputs as four four-finger cells A B B A between dummies, loads as one M O O M row | 7116.8 |
+| Block | Matching | Area (µm²) | Signal wiring (fF) |
+|---|---|---|---|
+| rapmix_bias_core | PMOS mirror unchanged (20 units of 20/4 µm in four rows of five, two dummy fingers at each end of every row), moved up by 8.2 µm. Core pair in two equal rows, each a two-finger dummy, 48 xmb fingers, xma's 12 fingers, 48 xmb fingers and a two-finger dummy, so each row holds half of every device about one centroid. Amplifier inputs as four four-finger cells A B B A between dummies, loads as one M O O M row | 7116.8 | 777.9 |
+
+`signoff run signoff/rapmix_bias_core.toml` passes drc (KLayout and Magic's full rules), lvs, pex and ib_copy_ua (ten samples at tt, 24.8 to 26.7 µA). mirror_gate carries 280 fF of wiring, 215 fF of it to the supplies, and core_drain 240 fF, most of it to core_source inside the xmb rows (`python3 doc/wiring.py` on the sign-off's extracted netlist).
 
 ## Design failures
 
