@@ -20,7 +20,7 @@ The core pair now runs at M2's length and finger width: xma is 120/0.15 µm in 5
 
 ## Tracking
 
-The architecture's sweep had found a 0.15 µm core below M2's density at a ratio of 1.23 between the highest and lowest corner. That sweep ran with M2 from its schematic. With the extracted input stage the same geometry reads 1.33 to 1.35, and no geometry that was tried reaches the 1.247 that the window 42.5 to 53 Ω allows. The extracted M2 is 24 separate 5 µm devices, and the kit scales each device's corner shift of vth0 by its own width and area (by 1.545 for a 5/0.15 µm finger against 1.375 for one 120/0.15 µm device), so the extracted M2 moves further over process than its schematic.
+The architecture's sweep had found a 0.15 µm core below M2's density at a ratio of 1.23 between the highest and lowest corner. That sweep ran with M2 from its schematic. With the extracted input stage the same geometry reads 1.33 to 1.35, and no geometry that was tried reaches the 1.247 that the window 42.5 to 53 Ω allows. The extracted M2 is 24 separate 5 µm devices, and the kit scales each device's corner shift of vth0 by its own width and area (by 1.545 for a 5/0.15 µm finger against 1.375 for one 120/0.15 µm device), so the extracted M2 moves further over process than its schematic. That is the likely cause; the extracted wiring was not separated from it.
 
 Sweeps of the core on a design copy of micro_rin with the extracted input stage (the current into ib_rep unchanged, xrc retuned each time for 47 Ω at tt):
 
@@ -72,7 +72,7 @@ The sensitivity table was taken as before: a 1 mV source in series with the gate
 | all others | | | | | 0.17, 0.24 | 1% |
 | total (root sum of squares) | | | | | 2.7, 3.3 | |
 
-The estimate is 2.7% at tt and 3.3% at ss_cold, with xrc. Ten sampled operating points of the same design copy (seeds 1 to 10, the sign-off's draw) give a branch sigma of 2.88% (tt), 2.39% (ss_hot), 3.52% (ss_cold) and 3.46% (ff_cold), within the 4% budget. The largest core terms are xma and the amplifier's inputs. Before xrc was widened, the same samples gave 3.88, 3.43, 4.46 and 4.42%, which is how the resistor's share was found (design failures).
+The estimate is 2.7% at tt and 3.3% at ss_cold, with xrc. Ten sampled operating points of the same design copy (seeds 1 to 10, as the sign-off's samples) give a branch sigma of 2.88% (tt), 2.39% (ss_hot), 3.52% (ss_cold) and 3.46% (ff_cold), within the 4% budget. The largest core terms are xma and the amplifier's inputs. Before xrc was widened, the same samples gave 3.88, 3.43, 4.46 and 4.42%, which is how the resistor's share was found (design failures).
 
 ## Core amplifier loop and start-up
 
@@ -102,10 +102,10 @@ Extracted unless the run says otherwise. The four corners are tt, ss_hot, ss_col
 |---|---|---|---|
 | rin_ohm | 38.85 (ff_cold) to 53.00 Ω (ss_hot) | 42.5 to 53 Ω, missed at ff_cold | `signoff sim signoff/rapmix_micro.toml micro_rin`, four corners (schematic core) |
 | rin_mismatch | 37.48 to 55.49 Ω, 22 of 40 outside | 42.5 to 53 Ω, missed | the same run with its ten samples a corner |
-| s11 | −10.67 (tt), −10.04 (ss_hot), −9.92 (ss_cold), −10.76 dB (ff_cold) | −10 dB, missed at ss_cold | `signoff sim build/h1/rapmix_samples.toml s11`, four corners |
+| s11 | −10.67 (tt), −10.04 (ss_hot), −9.92 (ss_cold), −10.76 dB (ff_cold) | −10 dB, missed at ss_cold | s11 bench, four corners, from a design copy of the configuration that adds a sampled row at the four corners |
 | s11_mismatch | −10.83 to −9.70 dB, worst ss_cold sample 7; 14 of 40 above −10 dB | −9 dB row met; −10 dB target missed | the same run |
 | cg | 11.75 (tt), 10.99 (ss_hot), 11.22 (ss_cold), 12.37 dB (ff_cold), spread 1.38 dB | spread 1.0 dB, missed | `signoff sim signoff/rapmix.toml cg --samples 0`, four corners |
-| cg sigma over ten samples | 0.22 (tt), 0.20 (ss_hot), 0.29 (ss_cold), 0.29 dB (ff_cold) | 0.4 dB | `signoff sim build/h1/rapmix_samples.toml cg --schematic`, four corners, ten samples each (the whole mixer from its schematics) |
+| cg sigma over ten samples | 0.22 (tt), 0.20 (ss_hot), 0.29 (ss_cold), 0.29 dB (ff_cold) | 0.4 dB | cg bench with ten samples at each corner, whole mixer from its schematics (`--schematic`), from the same design copy |
 | idd at 1.8 V, 27 C | 4.01 (tt), 3.53 (ss), 4.56 mA (ff) | 5 mA at ff | `signoff sim signoff/rapmix.toml idd` |
 | bias_start | 0.93 to 1.21 µs (corners), 0.75 to 1.28 µs (crossings) | 2 µs | startup bench, corners and crossings |
 | core_amp_pm | 71.0 to 75.7° (corners), 66.7 to 91.4° (crossings) | 45° | core_loop bench, corners and crossings |
@@ -126,7 +126,7 @@ With Rin following the resistor, Rf/Rin is nearly the same at every corner, so t
 
 ### Core amplifier loop at 17 degrees
 
-With the amplifier raised from 1 to 10 µA to slew mirror_gate, the first core_loop runs read 17 to 23° of phase margin at the corners (schematic). core_drain is a high-impedance node (xpb's output resistance against xmb's degenerated drain) with about 0.5 pF, and its pole near 2 MHz sat below the 10 MHz crossing. A resistor from core_drain to core_gate lowers that node's impedance, which moves its pole up and the crossing down together: 25 kΩ gave 51 to 78°, 16 kΩ gives 67 to 91° at the corners and crossings on the extracted core.
+With the amplifier raised from 1 to 10 µA to slew mirror_gate, the first core_loop runs read 17 to 23° of phase margin at the corners (schematic). core_drain is a high-impedance node (xpb's output resistance against xmb's degenerated drain) with about 0.5 pF, and its pole near 2 MHz sat below the 10 MHz crossing. A resistor from core_drain to core_gate lowers that node's impedance, which moves its pole up and the crossing down together. On the schematic at the corners and crossings, 53 kΩ gave 51 to 78° and 21 kΩ gave 74 to 90°. With the amplifier's inputs at their final 40 µm, 16 kΩ gives 67 to 91° on the extracted core.
 
 ### Core resistor heads set the mismatch
 
