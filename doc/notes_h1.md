@@ -106,10 +106,11 @@ Extracted unless the run says otherwise. The four corners are tt, ss_hot, ss_col
 | s11_mismatch | −10.83 to −9.70 dB, worst ss_cold sample 7; 14 of 40 above −10 dB | −9 dB row met; −10 dB target missed | the same run |
 | cg | 11.75 (tt), 10.99 (ss_hot), 11.22 (ss_cold), 12.37 dB (ff_cold), spread 1.38 dB | spread 1.0 dB, missed | `signoff sim signoff/rapmix.toml cg --samples 0`, four corners |
 | cg sigma over ten samples | 0.22 (tt), 0.20 (ss_hot), 0.29 (ss_cold), 0.29 dB (ff_cold) | 0.4 dB | cg bench with ten samples at each corner, whole mixer from its schematics (`--schematic`), from the same design copy |
+| cg sigma over ten samples, extracted | 0.28 dB at ss_cold (10.92 to 11.82 dB) | 0.4 dB | the same row on the extracted core at ss_cold only, since an extracted cg run takes about 5 minutes |
 | idd at 1.8 V, 27 C | 4.01 (tt), 3.53 (ss), 4.56 mA (ff) | 5 mA at ff | `signoff sim signoff/rapmix.toml idd` |
 | bias_start | 0.93 to 1.21 µs (corners), 0.75 to 1.28 µs (crossings) | 2 µs | startup bench, corners and crossings |
 | core_amp_pm | 71.0 to 75.7° (corners), 66.7 to 91.4° (crossings) | 45° | core_loop bench, corners and crossings |
-| bias_pm | 59.4 to 63.2° | 45° | `signoff sim signoff/rapmix.toml bias_loop --samples 0`, four corners, before xrc was widened |
+| bias_pm | 59.4 to 63.2° (corners), 49.5 (ss_passive_low) to 68.6° (crossings) | 45° | bias_loop bench, corners and crossings; the vb_cg loop is unchanged and its crossing figure was 48.1° before |
 | ib_copy_ua | 24.8 to 26.7 (tt), 27.2 to 28.9 (ss_hot), 17.6 to 19.3 (ss_cold), 22.9 to 25.1 µA (ff_cold) | 16.5 to 30 µA | `signoff sim signoff/rapmix_bias_core.toml bias_copy`, four corners, ten samples each |
 
 With Rin following the resistor, Rf/Rin is nearly the same at every corner, so the gain spread is the RF-only loss alone: 1.45 dB at ss_hot against 0.13 dB at ff_cold. Moving every corner's Rin together does not change the spread, and lowering it far enough to hold S11 at −10 dB on the ss_cold samples (about 6 Ω) would take ff_cold below rin_ohm's 35 Ω floor. The three rows wait on tracking that no core geometry gave on the extracted input stage.
