@@ -91,6 +91,8 @@ tester-copy: deps layout
 	$(COPY_RUN) || status=1; \
 	cat build/tester-limits/bias_copy.txt; \
 	$(PYTHON) -m measure.limits --bias-copy build/tester-limits/bias_copy --out build/tester-limits/copy.md || exit 1; \
+	signoff sim benches/tester_copy.toml bias_copy -j $(JOBS) --seed $(COPY_SEED) --samples 10 --corner tt,ss_hot,ss_cold,ff_cold --out build/tester-limits/bias_copy_corners > build/tester-limits/bias_copy_corners.txt 2>&1 || status=1; \
+	grep ib_copy_corners_ua build/tester-limits/bias_copy_corners.txt; \
 	test $$status -eq 0 || { echo "signoff sim above failed a run or missed a row"; exit 1; }
 
 tester-limits: deps layout cosim

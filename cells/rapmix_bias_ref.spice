@@ -103,8 +103,8 @@ xkp vpark park_drive vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8
 * 90 uA in 10 um, near the density of the whole branch in one 80 um switch
 xks vpark vpark park_source park_source sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2
 + ad=2.9 as=2.9 pd=21.16 ps=21.16
-* xlr plus the lo-average offset, set by the testmode sweep
-xkr park_source park_foot vss sky130_fd_pr__res_high_po w=1 l=4.8
+* xlr plus the lo-average offset, from the testmode sweep that balances ss_hot against the cold corners
+xkr park_source park_foot vss sky130_fd_pr__res_high_po w=1 l=6.8
 xkn park_foot lo_ref vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3
 + ad=4.35 as=4.35 pd=31.74 ps=31.74
 xka1 park_drive lo_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1

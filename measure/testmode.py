@@ -6,9 +6,9 @@ from measure import cg
 from measure.common import MeasureError, db20, folder, load, parser, run
 
 # tester scale k, one value for all corners
-# set once at tt as cg over the prediction without k: with k = 0.935 the testmode bench read
-# pred_err_db = 0.017 at tt on the extracted core with the matched bias, so k = 0.935 * 10**(-0.017/20)
-SCALE = 0.933
+# set once at tt as cg over the prediction without k: with k = 0.933 and xkr at 6.8 um the sample deck read
+# pred_err_db = 0.332 at tt on the extracted core at the input diode's geometry, so k = 0.933 * 10**(-0.332/20)
+SCALE = 0.898
 
 FREQUENCY = 1e6
 STATES = ("a_p", "a_n", "b_p", "b_n")

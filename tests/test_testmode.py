@@ -124,7 +124,7 @@ def test_sample_truncated(capsys):
 
 
 def test_scale_is_fixed():
-    assert testmode.SCALE == pytest.approx(0.933, abs=1e-9)
+    assert testmode.SCALE == pytest.approx(0.898, abs=1e-9)
 
 
 @pytest.mark.xfail(
