@@ -225,8 +225,8 @@ quieter input stage, which are not built yet and stand in ``signoff/pending``.
    * - DR24
      - The 15 to 25 µA bias-copy window had no mismatch run behind it.
      - medium
-     - The copy current is judged under ten samples at every corner against the window that
-       the tester uses, which comes from the same budget.
+     - The copy current is judged under ten samples against the window that the tester uses.
+       The window now comes from the test condition on a seed of its own (DR41, DR48).
      - Row ib_copy_ua with samples, rapmix_bias_core configuration
    * - DR25
      - The startup bench could not fail if the bias stayed at zero current.
@@ -286,8 +286,10 @@ quieter input stage, which are not built yet and stand in ``signoff/pending``.
      - The testmode run of sample 9 at ff_cold reached its operating point only by ngspice's
        transient fallback.
      - low
-     - Examined on the redesigned bias, see the design notes (Mismatch runs).
-     - testmode at ff_cold, sample 9
+     - Examined on this revision: no testmode run, co-simulated or sample deck, needs the
+       fallback. rapmix_test holds no latch and the sample deck starts in the idle step
+       (design notes, Operating point of the test-mode runs).
+     - testmode and testmode_samples at ff_cold, sample 9; run.log of every run
    * - DR35
      - A 3% budget from 16 µm² amplifiers still left about 5.4%, and the gain moves 0.08 to
        0.10 dB per percent, so a 0.3 dB sigma row would fail.
@@ -302,3 +304,106 @@ quieter input stage, which are not built yet and stand in ``signoff/pending``.
        and together, with one tolerance factor.
      - ``make tester-limits``; the tester procedure's budget table
 
+The matched bias was read again as a design review, with its rows against the runs' values and
+its documents against the runs, and the revised Tracking, Test limits and CI-time paragraphs by
+one more reviewer. Cases DR40 to DR51 come from those readings. The power-down part of DR47 and
+DR51 (the wake-up bench) belongs to the power-down mode, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR40
+     - s11_mismatch, cg_mismatch, testmode_mismatch, cg_sigma and ib_copy_ua had samples but
+       no corners, so they were judged at tt only while the documents said every corner.
+     - high
+     - Each sampled row lists its corners. The four mismatch rows run at tt, ss_hot, ss_cold
+       and ff_cold, ib_copy_ua at its test condition (DR41).
+     - Rows s11_mismatch, cg_mismatch, testmode_mismatch and cg_sigma at four corners in
+       values.csv of the clean-clone run
+   * - DR41
+     - The copy window was set at the specification's corners, while the tester sees parts at
+       1.8 V and 27 C, where five of ten ff samples lay above 30 µA.
+     - medium
+     - The window comes from the copy at the test condition of each process (19.8 to
+       32.0 µA), and the row judges the sign-off's samples there.
+     - ``make tester-copy``; row ib_copy_ua with ``at = {vdd = 1.8, temp = 27}`` at tt,
+       ss_hot and ff_cold
+   * - DR42
+     - The 1 µm core copied a current, not a gm, into the 0.15 µm replica. rin_ohm read 36.7
+       to 55.8 Ω, the gain spread rose to 2.37 dB and the worst S11 to −9.74 dB.
+     - high
+     - The core moved to the input diode's length and finger width (120/0.15, K = 8). The
+       input now follows the resistor (1.33 from highest to lowest corner): spread 1.38 dB,
+       S11 −9.92 dB at worst. The 42.5 to 53 Ω window is not reached on the extracted input
+       stage after three attempts (design notes, Tracking).
+     - rin_ohm; rin_mismatch, s11_tight, s11_mismatch_tight and goal cg_spread_tight_db, in
+       ``signoff/pending`` with their best figures
+   * - DR43
+     - Stale figures: xkr 4.8 µm where the notes said 6 µm, comment currents of xls and xks,
+       the sensitivity table, a computed test-mode figure, the nf figures of the pending row.
+     - low
+     - The xkr sweep was rerun on this circuit (6.8 µm chosen, k = 0.898 fixed at tt with a
+       run); the comment currents come from operating points; the sensitivity table was
+       taken on the final core and stack; every quoted figure names its run.
+     - Design notes (Park states, Bias matching, Bias loops); README and pending against
+       values.csv
+   * - DR44
+     - make crossings was not rerun on the matched bias.
+     - medium
+     - Rerun on this revision, with the bias loops and the start-up at all six crossings.
+     - ``make crossings``, recorded in the design notes (Crossings)
+   * - DR45
+     - S11 of −10 dB at ss_hot needs Rin of 53 Ω or less, and a gm loop set by a resistor
+       makes Rin follow the resistor exactly.
+     - high
+     - Window 42.5 to 53 Ω at every corner and sample, the spread at 1.0 dB; no gm loop.
+       Held by own rows; missed after three attempts, pending with best figures.
+     - rin_mismatch, s11_tight, s11_mismatch_tight, goal cg_spread_tight_db
+   * - DR46
+     - A core at M2's density for its share of the matching budget needs 0.32 mA a side and
+       puts the supply current at ff over the 5 mA budget.
+     - medium
+     - The core runs at M2's geometry but a thirteenth of its density (50 µA a side), with
+       K = 8 and a 2.85 µm wide xrc for matching. Branch sigma 2.4 to 3.5% sampled.
+     - Row idd (4.56 mA at ff, 1.8 V, 27 C); cg_sigma; the mismatch table
+   * - DR47
+     - The matched core started in 2.4 to 4.3 µs, slewing about 11 pF on mirror_gate with a
+       1 µA amplifier, which leaves no room for the 5 µs wake-up.
+     - medium
+     - The core amplifier runs at 6 to 14 µA with 40/0.15 inputs, stabilised by xcx. start_us
+       reads 0.95 to 1.17 µs at the corners and at most 1.28 µs at the crossings.
+     - Row bias_start_fast (at most 2 µs); make crossings. The wake bench comes with the
+       power-down mode
+   * - DR48
+     - A window set as mean ± 4.50 sigma of the same samples that the row judges can never
+       fail, and moves with every revision.
+     - medium
+     - The window comes from make tester-copy on seed 2 and is recorded; the row judges the
+       sign-off's own samples against it.
+     - Row ib_copy_ua; tester procedure
+   * - DR49
+     - Every mismatch row at four corners costs about 222 CPU-minutes as the benches ran.
+     - high
+     - Samples run a sample deck with stepped control sources (agrees within 0.001 dB);
+       steps lengthened only where paired runs at four corners moved no figure by more than
+       0.02 dB; the feedback-resistor fault judged by cg_tt.
+     - CI's cpu and wall time, printed by .ci/run and stated in the README
+   * - DR50
+     - The constant-gm core's amplifier, the vlo_cm loop and the vpark loop had no stability
+       row.
+     - medium
+     - A loop-break bench for each. Where vpark clips at the supply the loop has no unity-gain
+       crossing, and a row holds its peak return ratio below 1 there.
+     - Rows core_amp_pm, vlo_pm, vpark_pm and vpark_clipped
+   * - DR51
+     - At the crossings bias_start read 6.22 µs and bias_pm 48.1 degrees.
+     - medium
+     - Faster core amplifier (DR47); the vb_cg loop's series load raised to 40 pF, three
+       quarters of it to vdd. bias_pm 61.6° or more at corners and crossings, row at 55°.
+     - Rows bias_pm and bias_start_fast; make crossings
