@@ -33,8 +33,10 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
+* 30 ns of settling and a 25 ns window, one if cycle. on the sign-off's forty samples and the
+* nominal runs this reads within 0.018 dB of the 50 ns window after 50 ns
 save v(rf) v(if_p) v(if_n)
-tran 10p 100n 0 10p
+tran 10p 55n 0 10p
 wrdata cg.txt v(rf) v(if_p) v(if_n)
 
 * test mode, lo at rest

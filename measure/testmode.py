@@ -59,7 +59,7 @@ def check_controls(table, windows):
                 )
 
 
-def measure(directory, frequency=FREQUENCY, first_step=FIRST_STEP):
+def measure(directory, frequency=FREQUENCY, first_step=FIRST_STEP, cg_window=(cg.START, cg.STOP)):
     path = directory / "tm.txt"
     table = load(path, "time")
     sense = table.real("v(sense)")
@@ -83,7 +83,7 @@ def measure(directory, frequency=FREQUENCY, first_step=FIRST_STEP):
         raise MeasureError(
             f"predicted gain {predicted:.4g} is not positive, so a park state or the sense polarity is wrong"
         )
-    gain = cg.gain(directory / "cg.txt")
+    gain = cg.gain(directory / "cg.txt", start=cg_window[0], stop=cg_window[1])
 
     figures = {f"{state}_mv": 1e3 * amplitude for state, amplitude in zip(STATES, amplitudes)}
     figures["cg_db"] = db20(gain)
@@ -102,8 +102,10 @@ def main(argv=None):
         metavar="T",
         help="start of the A_p step, s; the four steps follow at 6.4 us",
     )
+    arguments.add_argument("--cg-start", type=float, default=cg.START, help="start of the conversion-gain window, s")
+    arguments.add_argument("--cg-stop", type=float, default=cg.STOP, help="end of the conversion-gain window, s")
     return run(
-        lambda args: measure(folder(args), args.frequency, args.first_step),
+        lambda args: measure(folder(args), args.frequency, args.first_step, (args.cg_start, args.cg_stop)),
         arguments,
         argv,
     )

@@ -79,6 +79,21 @@ def test_sample_timing(tmp_path, capsys):
     assert result["pred_err_db"] == pytest.approx(0.8940 + scale_db, abs=0.01)
 
 
+def test_sample_gain_window(tmp_path, capsys):
+    # the sample deck's 55 ns record holds the window from 30 to 55 ns, not the default one
+    write_samples(tmp_path / "tm.txt", AMPLITUDES)
+    write_gain(tmp_path / "cg.txt", 0.01, 2.44e9, 0.0448, 40e6, stop=56e-9)
+    code, result, _ = run(
+        tmp_path, capsys, "--first-step", str(SAMPLE_FIRST_STEP), "--cg-start", "30e-9", "--cg-stop", "55e-9"
+    )
+    assert code == 0
+    assert result["cg_db"] == pytest.approx(13.0256, abs=0.01)
+
+    code, result, error = run(tmp_path, capsys, "--first-step", str(SAMPLE_FIRST_STEP))
+    assert code != 0 and not result
+    assert "cg.txt" in error
+
+
 @pytest.mark.parametrize(
     "first_step, expected",
     [

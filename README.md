@@ -61,7 +61,7 @@ Each drawn block has its own configuration of kind analog, judged by the same `m
 
 lo_gate_db was not run again on this revision. Signal wiring leaves out the isolated wells' area term, the capacitance between a MIM capacitor's plates and vdd to vss (`python3 doc/wiring.py build/extracted/CELL.spice`).
 
-The planted faults are caught. Three are entries of the main configuration, signoff/rapmix.toml: `tests/faults/m2_width.patch` (M2 at a tenth of its width in the schematic and in the layout script) fails s11 at every corner, `tests/faults/tia_feedback_length.patch` (the IF amplifier's feedback resistors 0.5 µm long instead of 3.5 µm) fails cg at every corner and moves the model bench's rt_ohm and both of its conversion gains, and `tests/faults/seq_skip_b.patch` (the sequencer steps from A_n straight to done) fails seq_bench. The fourth is an entry of signoff/rapmix_quad.toml: `tests/faults/quad_drain_swap.patch` (one quad drain on the wrong IF net in the layout script) fails lvs. The drawn core is shown in doc/layout.png, made by `make plot` from the built layouts.
+The planted faults are caught. Three are entries of the main configuration, signoff/rapmix.toml: `tests/faults/m2_width.patch` (M2 at a tenth of its width in the schematic and in the layout script) fails s11 at every corner, `tests/faults/tia_feedback_length.patch` (the IF amplifier's feedback resistors 0.5 µm long instead of 3.5 µm) fails cg_tt, the conversion gain at tt, and moves the model bench's rt_ohm and both of its conversion gains, and `tests/faults/seq_skip_b.patch` (the sequencer steps from A_n straight to done) fails seq_bench. The fourth is an entry of signoff/rapmix_quad.toml: `tests/faults/quad_drain_swap.patch` (one quad drain on the wrong IF net in the layout script) fails lvs. The drawn core is shown in doc/layout.png, made by `make plot` from the built layouts.
 
 ## Commands
 
@@ -87,8 +87,9 @@ While designing:
 | `make layout` | the three layouts, into build/layout/ |
 | `make extract` | the three layouts extracted by `signoff extract` into build/extracted/, which tests/test_wells.py and doc/wiring.py read |
 | `make headroom` | operating points and margins at the four corners, on the schematic (the bench probes devices by name) |
-| `make crossings` | the shortest bench of each block at the crossings of the ranges, outside CI |
-| `make tester-limits` | the testmode bench with ten mismatch samples at tt, ss_hot, ss_cold, ff_cold and at the tester's condition for ss and ff, the bias copy with ten samples at the four corners, and measure.limits, which writes the tester's gain limit and bias-copy window into build/tester-limits/limits.md (outside CI, about 35 minutes on eight workers) |
+| `make crossings` | the shortest bench of each block, the start-up and the four bias loop benches at the crossings of the ranges, outside CI; it ends with status 1 where a row meets a crossing it was not meant for (design notes, Crossings) |
+| `make tester-copy` | the bias copy with ten mismatch samples of its own (seed 2) at tt, ss and ff at the tester's condition, and measure.limits, which writes the tester's bias-copy window into build/tester-limits/copy.md; then the same samples at the specification's four corners for the record (outside CI, about 3 minutes on eight workers) |
+| `make tester-limits` | the testmode sample deck with ten samples of seed 2 at tt, ss_hot, ss_cold, ff_cold and at the tester's condition for ss and ff, the bias copy as above, and measure.limits, which writes the tester's gain limit and bias-copy window into build/tester-limits/limits.md (outside CI) |
 | `make cosim` | the sequencer compiled by Verilator for the testmode bench's d_cosim instance |
 | `make sim-seq_sim` | the sequencer's bench and reset test, printing failures and unknown_outputs |
 | `make sim-seq_flow` | the sequencer through the OpenROAD flow, printing route_violations, the worst slacks and the cell and tap areas |
@@ -115,7 +116,7 @@ While designing:
 
 ## Test-mode scale factor
 
-The prediction's one constant k = 0.933 was fixed at tt on the extracted core with the matched bias, as the conversion gain over the prediction without k. With k = 0.935 the testmode bench read `pred_err_db = 0.017` at tt, so k = 0.935 · 10^(−0.017/20). It is set once in `measure/testmode.py` and is not trimmed per part or per corner.
+The prediction's one constant k = 0.898 was fixed at tt on the extracted core of this revision, as the conversion gain over the prediction without k. With k = 0.933 and the park offset xkr at 6.8 µm the sample deck read `pred_err_db = 0.332` at tt, so k = 0.933 · 10^(−0.332/20). It is set once in `measure/testmode.py` and is not trimmed per part or per corner.
 
 ## Release run
 

@@ -599,18 +599,27 @@ No run.log of the runs behind these notes (cg, nf, loif, iip3, idd, s11, tia_loo
 
 ## Crossings
 
-`make crossings` runs the shortest bench of each block once, outside CI, at the crossings of the specification's ranges, with the drawn core extracted and the mismatch samples left out (configuration benches/crossings.toml, which adds the corners to the sign-off configuration). Input stage: s11. Quad and the whole mixer: cg. IF amplifier: tia_loop. Bias: startup. Test path: testmode. The pred_err column was run again with the sequencer co-simulated (`signoff sim benches/crossings.toml testmode --samples 0` at the six corners) and moved by 0.01 dB at most; the other columns are from the run before, whose circuits are the same.
+`make crossings` runs the shortest bench of each block once, outside CI, at the crossings of the specification's ranges, with the drawn core extracted and the mismatch samples left out (configuration benches/crossings.toml, which adds the corners to the sign-off configuration). Input stage: s11. Quad and the whole mixer: cg. IF amplifier: tia_loop. Bias: startup and the four loop benches, at all six crossings. Test path: testmode. It was run on this revision's circuit. With `--corner` every row is judged at the crossings in place of its own corners, so the make target ends with status 1 where a row meant for other corners meets a crossing (below).
 
 | Corner | Process | Supply (V) | Temp (C) | R and C | cg (dB) | s11 (dB) | pm_dm, pm_cm (deg) | tia_start (µs) | pred_err (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold | ss | 1.62 | −40 | high | 12.11 | −10.33 | 81.4, 88.9 | 1.65 | −0.27 |
-| ff_hot_low | ff | 1.62 | 125 | low | 12.80 | −10.59 | 85.8, 86.6 | 1.12 | +0.05 |
-| ss_passive_low | ss | 1.62 | −40 | low | 11.84 | −10.43 | 70.9, 80.8 | 1.33 | −1.21 |
-| ff_passive_high | ff | 1.98 | −40 | high | 12.82 | −10.42 | 83.6, 92.6 | 1.47 | −0.86 |
-| tt_low | tt | 1.62 | 27 | typical |  |  |  |  | −0.04 |
-| tt_high | tt | 1.98 | 27 | typical |  |  |  |  | −0.03 |
+| ss_cold | ss | 1.62 | −40 | high | 11.22 | −9.92 | 77.6, 86.8 | 2.23 | −0.37 |
+| ff_hot_low | ff | 1.62 | 125 | low | 10.41 | −10.76 | 73.0, 82.4 | 1.27 | +0.02 |
+| ss_passive_low | ss | 1.62 | −40 | low | 11.07 | −10.52 | 68.0, 79.2 | 1.80 | −1.11 |
+| ff_passive_high | ff | 1.98 | −40 | high | 13.08 | −10.55 | 83.9, 93.7 | 1.56 | −0.63 |
+| tt_low | tt | 1.62 | 27 | typical |  |  |  | 1.68 | +0.04 |
+| tt_high | tt | 1.98 | 27 | typical |  |  |  | 1.36 | −0.01 |
 
-These figures come from the revision before the matched bias, and `make crossings` was not run again on it. Every block worked and every row held at each crossing then. The thinnest case is the test-mode prediction with slow transistors and low passives (−1.21 dB against ±1.5 dB). There the cg bench's RF-only loss is −0.61 dB against +0.36 dB at ss_cold, so the conversion gain rises against the parked gain that the prediction follows, and the prediction reads low. tt at 1.62 V no longer clips vpark (1.60 V), so the supply moves the tt error by less than 0.01 dB. The bias start-up (0.65 to 0.98 µs) and the tester-coupling settling time (5.6 to 17.3 µs) stay inside the ranges of the four corners.
+| Corner | start_us (µs) | bias_pm (deg) | vlo_pm (deg) | vpark_pm (deg) | core_amp_pm (deg) |
+|---|---|---|---|---|---|
+| ss_cold | 1.05 | 67.9 | 100.8 | clipped, peak −44.3 dB | 75.9 |
+| ff_hot_low | 1.22 | 72.6 | 71.6 | 83.4 | 91.5 |
+| ss_passive_low | 1.17 | 62.1 | clipped, peak −26.9 dB | clipped, peak −44.5 dB | 79.4 |
+| ff_passive_high | 0.89 | 64.4 | 73.0 | 74.7 | 66.9 |
+| tt_low | 1.21 | 65.4 | 73.8 | 132.3 | 80.6 |
+| tt_high | 0.95 | 61.3 | 68.2 | 69.3 | 68.4 |
+
+Every block works at each crossing and every row of the specification holds. The thinnest cases are the test-mode prediction with slow transistors and low passives (−1.11 dB against ±1.5 dB, −1.21 dB on the previous bias), the conversion gain at ff, 1.62 V, 125 C (10.41 dB) and S11 at ss_cold (−9.92 dB). bias_start_fast holds at every crossing (1.22 µs at worst, 6.22 µs on the previous core), and bias_pm at 61.3° or more against its 55° row (48.1° before). vlo_cm clips at the supply at ss_passive_low and vpark at both cold slow crossings: there the return ratio peaks 27 to 44 dB below unity, so the loop cannot oscillate and has no phase margin, as vpark_clipped holds at the slow corners. These three cases, and vpark_clipped judged at the crossings where vpark regulates, are what make the target end with status 1. At tt_low vpark is just short of clipping and its loop reads 132° with a peak of +3.4 dB. tia_settle_tester_us, the settling time with the tester's 100 nF, reads 5.9 to 17.4 µs, inside the range of the four corners.
 
 ## Design failures
 

@@ -20,7 +20,7 @@ The 100 nF coupling passes the 1 MHz tone with negligible loss. The application 
 
 ## Power-up
 
-Apply the supply with test and rst_n low and the tone on. Wait at least 50 µs before raising test. The input stage charges the 100 nF coupling capacitor to its input bias level at power-up, and the IF common mode settles only after that. The startup bench prints this settling time as tia_settle_tester_us: 8.6 µs at tt, 14.8 µs at ss_hot, 17.7 µs at ss_cold and 4.3 µs at ff_cold (extracted core). The 50 µs wait covers the worst corner about 2.8 times over.
+Apply the supply with test and rst_n low and the tone on. Wait at least 50 µs before raising test. The input stage charges the 100 nF coupling capacitor to its input bias level at power-up, and the IF common mode settles only after that. The startup bench prints this settling time as tia_settle_tester_us: 8.6 µs at tt, 15.0 µs at ss_hot, 17.4 µs at ss_cold and 4.1 µs at ff_cold (extracted core, `signoff sim signoff/rapmix.toml startup` on this revision), and at most 17.4 µs at the crossings of the supply, temperature and passive ranges. The 50 µs wait covers the worst case about 2.9 times over.
 
 ## Sequence
 
@@ -44,21 +44,29 @@ When done reads high, lower test. Every output of the sequencer is gated by test
 
 With V_rf the 1 MHz amplitude at the rf pin, the predicted conversion gain is
 
-CG_pred = k · (2/π) · ((A_p − A_n) − (B_p − B_n)) / (2 · V_rf), with k = 0.933.
+CG_pred = k · (2/π) · ((A_p − A_n) − (B_p − B_n)) / (2 · V_rf), with k = 0.898.
 
-k was fixed once at tt on the extracted core and is the same for every part and corner. No per-part trim is applied.
+k was fixed once at tt on the extracted core of this revision (design notes, Park states) and is the same for every part and corner. No per-part trim is applied.
 
 | Reading | Pass limit |
 |---|---|
-| Bias-current copy in step 1 | 16.5 to 30.0 µA |
+| Bias-current copy in step 1 | 19.8 to 32.0 µA |
 | 20·log10(CG_pred) | 7 dB plus the guard band below; not yet derived for this revision |
 
 The test runs at 1.8 V and 27 C. A part must keep 7 dB of conversion gain at every condition of the specification, and the tester sees only its prediction at the test condition. For each of ten fixed-seed mismatch samples, the fall of its conversion gain from the test condition to the worst condition of the specification at its process (ss: the lower of ss_hot and ss_cold; ff: ff_cold; tt: the test condition itself, which is the tt corner), never less than zero, is added to its prediction error at the test condition. The guard band is the mean of that sum plus k_t times its sample sigma, taken at the worst process, plus the tester's ratio error between its sense and rf channels. k_t = 4.50 is the one-sided normal tolerance factor for ten samples, 99.87% coverage (three sigma) and 90% confidence, computed from the noncentral t distribution. The gain limit is the specification's 7 dB plus the guard band.
 
-The budget has not been computed for this revision. `make tester-limits` was started on the circuit before the replica stack was widened by 4% and was stopped when that change was made, so no guard band is quoted here, and the item stands in signoff/pending (tester_limits). Until it is computed, no part may be released on this procedure.
+The gain budget has not been computed for this revision. The quieter input stage and the drawing of the remaining leaves will still move the conversion gain and the prediction error, so `make tester-limits` is run on the final circuit, and until then no guard band is quoted here, the item stands in signoff/pending (tester_limits) and no part may be released on this procedure. The sign-off's own mismatch rows judge the prediction error of every sample at all four corners in the meantime (−0.66 to +0.54 dB on this revision, design notes, Mismatch runs).
 
-The bias-copy window is the union over the four corners of each corner's sample mean ± k_t times its sample sigma, widened at each edge by the ammeter's error (1% of the reading plus 0.1 µA): 16.53 to 29.91 µA, rounded outward to 16.5 to 30.0 µA. The copy's ten samples read 24.3 to 26.3 µA at tt, 25.5 to 27.5 µA at ss_hot, 18.3 to 19.8 µA at ss_cold and 24.8 to 27.0 µA at ff_cold (bias_copy bench, rapmix_bias_core configuration, whose row ib_copy_ua holds every sample in that window). The budget is computed by `make tester-limits` (measure.limits), which runs every sample again, and its tables are in build/tester-limits/limits.md.
+The bias-copy window comes from the copy at the test condition, because the tester never sees a part elsewhere. `make tester-copy` runs the bias_copy bench on the extracted bias core with ten mismatch samples of its own (seed 2, not the sign-off's) at tt, ss and ff at 1.8 V and 27 C. The window is the union over the three processes of each one's sample mean ± k_t times its sample sigma, widened at each edge by the ammeter's error (1% of the reading plus 0.1 µA).
+
+| Process at 1.8 V, 27 C | Copy over the samples (µA) | Mean (µA) | Sigma (µA) |
+|---|---|---|---|
+| tt | 24.51 to 26.46 | 25.42 | 0.646 |
+| ss | 21.91 to 23.64 | 22.72 | 0.575 |
+| ff | 27.29 to 29.48 | 28.30 | 0.727 |
+
+The window is 19.83 to 31.99 µA, rounded outward to 19.8 to 32.0 µA. It is the product's test limit from this revision on: the sign-off's row ib_copy_ua judges its own ten samples at tt, ss_hot and ff_cold at the test condition against it, so a later revision that moves the copy fails that row instead of moving the window, and a change that must move the window runs `make tester-copy` again and says so in the design notes.
 
 ## Verification
 
-The testmode bench runs this procedure at every corner on the extracted core. It co-simulates rapmix_seq through ngspice's d_cosim with Verilator, clocks it at 10 MHz through 1 kΩ with 1 ns edges, and drives the core's control pins from the sequencer's outputs through 1 kΩ with 0.3 ns edges. It measures the RF conversion gain in the same deck and prints pred_err_db, which the testmode row holds within ±1.5 dB. The measuring windows of measure/testmode.py are the ones in the table above, and the script refuses a record in which the control pins are not at the expected step within each window. The bench starts from the operating point rather than from a supply ramp, so the power-up wait is covered by the startup bench alone.
+The testmode bench runs this procedure at every corner on the extracted core. It co-simulates rapmix_seq through ngspice's d_cosim with Verilator, clocks it at 10 MHz through 1 kΩ with 1 ns edges, and drives the core's control pins from the sequencer's outputs through 1 kΩ with 0.3 ns edges. It measures the RF conversion gain in the same deck and prints pred_err_db, which the testmode row holds within ±1.5 dB. The mismatch samples run the same steps 2 to 5 from stepped sources with the sequencer's levels and edges (sample deck), which agrees with the co-simulated deck within 0.001 dB. The measuring windows of measure/testmode.py are the ones in the table above, and the script refuses a record in which the control pins are not at the expected step within each window. The bench starts from the operating point rather than from a supply ramp, so the power-up wait is covered by the startup bench alone.
