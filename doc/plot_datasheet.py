@@ -57,7 +57,7 @@ def testmode_plot(run, target):
         axes.axhline(limit, color="black", linewidth=0.8, linestyle="--")
     axes.set_xticks(range(len(CORNERS)), CORNERS)
     axes.set_ylabel("prediction error (dB)")
-    axes.set_title("Test-mode prediction less conversion gain, testmode bench and its sample deck", fontsize=9)
+    axes.set_title("Test-mode prediction error, testmode bench and sample deck", fontsize=9)
     axes.grid(True, axis="y", linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()

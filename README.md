@@ -35,19 +35,40 @@ rapmix_seq drives the core's test_en, park_sel, mux1 and mux0 (mux[1:0]). The se
 
 Every row is judged with the drawn core extracted: rapmix_micro, rapmix_quad and rapmix_bias_core are simulated from the netlists that Magic extracts from their layouts (capacitance only), and the IF amplifier, the test path and the bias replica loops stay schematic with estimated wire loads. Because three cells are still schematic, signoff labels these figures "on the schematic" in its own table. Corners are those of the specification (tt 1.8 V 27 C; ss_hot ss 1.62 V 125 C; ss_cold ss 1.62 V −40 C; ff_cold ff 1.98 V −40 C; resistors and capacitors high at ss, low at ff).
 
-The figures below were printed by `signoff sim signoff/rapmix.toml BENCH` on this revision's circuits, nominal samples only. The clean-clone `make test` of this revision was started but did not finish in the time available, so the mismatch rows on the final circuit are judged only by the sign-off run of the next CI.
+The figures below are this revision's clean-clone `bash .ci/run` (values.csv of `make test`). Rows with samples give the range of their ten fixed-seed mismatch samples at each corner, and cg_sigma the sigma of the ten. The rows below the locked ones are the project's own.
 
 | Row | Unit | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|---|
-| cg | dB | ≥ 7 | 11.60 | 10.51 | 11.44 | 12.88 | cg |
-| s11 | dB | ≤ −9 | −10.62 | −9.74 | −10.04 | −10.60 | s11 |
-| testmode | dB | −1.5 to 1.5 | 0.00 | +0.88 | −0.10 | −0.40 | testmode, k = 0.933 |
-| bias_pm | deg | ≥ 45 | 59.6 | 64.0 | 63.8 | 59.2 | bias_loop |
-| rin_ohm | Ω | 35 to 70 | 47.03 | 55.76 | 51.79 | 36.72 | micro_rin, rapmix_micro configuration |
+| cg | dB | ≥ 7 | 11.75 | 10.99 | 11.22 | 12.37 | cg |
+| s11 | dB | ≤ −9 | −10.67 | −10.04 | −9.92 | −10.76 | s11 |
+| testmode | dB | −1.5 to 1.5 | 0.00 | 0.45 | −0.37 | −0.39 | testmode (co-simulated sequencer), k = 0.898 |
+| idd | mA | ≤ 8 | 4.01 | 3.53 | 3.53 | 4.56 | idd, 1.8 V and 27 C at each process |
+| tia_pm_dm | deg | ≥ 45 | 74.9 | 78.9 | 77.6 | 73.7 | tia_loop |
+| tia_pm_cm | deg | ≥ 45 | 86.3 | 86.8 | 86.8 | 85.7 | tia_loop |
+| bias_start | µs | ≤ 10 | 1.04 | 1.17 | 1.05 | 0.95 | startup |
+| model_cg | dB | −0.5 to 0.5 | 0.28 | 0.17 | −0.14 | 0.42 | model |
+| nf | dB | ≤ 15 (stretch) | 15.96 | 17.56 | 15.04 | 15.18 | nf, estimate |
+| tia_start | µs | ≤ 10 | 1.48 | 1.67 | 2.23 | 1.27 | startup |
+| bias_start_fast | µs | ≤ 2 | 1.04 | 1.17 | 1.05 | 0.95 | startup |
+| bias_pm | deg | ≥ 55 | 62.4 | 66.3 | 67.9 | 63.7 | bias_loop |
+| vlo_pm | deg | ≥ 45 | 68.3 | 90.5 | 100.8 | 69.7 | lo_loop |
+| vpark_pm | deg | ≥ 45 (tt, ff_cold) | 70.4 |  |  | 71.6 | park_loop |
+| vpark_clipped | dB | ≤ 0 (ss_hot, ss_cold) |  | −42.9 | −44.3 |  | park_loop, peak return ratio |
+| core_amp_pm | deg | ≥ 45 | 74.0 | 71.1 | 75.9 | 71.7 | core_loop |
+| park_high | V | ≤ 0.1 | 0.005 | 0.001 | 0.001 | 0.005 | testmode |
+| park_low | V | ≤ 0.1 | 0.031 | 0.044 | 0.030 | 0.023 | testmode |
+| idd_park | mA | ≤ 8 | 3.98 | 4.22 | 2.65 | 3.86 | testmode |
+| seq_done |  | ≥ 0.9 | 1.00 | 1.00 | 1.00 | 1.00 | testmode |
+| testmode_mismatch | dB | −1.5 to 1.5 | −0.19 to 0.14 | 0.41 to 0.53 | −0.48 to −0.28 | −0.67 to −0.17 | testmode_samples, ten samples |
+| cg_mismatch | dB | ≥ 7 | 11.45 to 12.01 | 10.74 to 11.26 | 10.90 to 11.66 | 11.97 to 12.68 | testmode_samples, ten samples |
+| cg_sigma | dB | ≤ 0.4 | 0.17 | 0.17 | 0.25 | 0.22 | testmode_samples, sigma of ten |
+| s11_mismatch | dB | ≤ −9 | −10.75 to −10.58 | −10.19 to −9.91 | −10.14 to −9.72 | −10.80 to −10.65 | s11, ten samples |
+| s11_tight | dB | ≤ −10 (pending) | −10.67 | −10.04 | −9.92 | −10.76 | s11 |
+| s11_mismatch_tight | dB | ≤ −10 (pending) | −10.75 to −10.58 | −10.19 to −9.91 | −10.14 to −9.72 | −10.80 to −10.65 | s11, ten samples |
 
-The testmode figures with k = 0.933 are the printed errors (k = 0.935) less 0.017 dB. The unfinished clean-clone run of this revision printed idd 3.90 (tt), 3.36 (ss) and 4.71 mA (ff) at 1.8 V and 27 C; tia_pm_dm 74.6 to 78.1° and tia_pm_cm 85.6 to 87.4°; bias_start 2.36 to 4.31 µs; tia_start 1.27 to 2.53 µs. The other rows were last printed by `make test` in a clean clone of the revision before the replica stack was widened by 4% (a change that lowers the branch current by about 4%): iip3 −4.95 dBm at tt (IM3 slopes 3.21 and 2.80, fundamental slopes 1.00); lo_if 46.8 dB worst of ten samples; model_cg −0.16 to +0.39 dB; seq_bench 0, seq_reset 0, seq_route 0, seq_setup 5.14 ns, seq_hold 0.26 ns. The stretch row nf reads 15.71 (tt), 17.57 (ss_hot), 14.85 (ss_cold) and 15.06 dB (ff_cold) with the corrected estimate, and is missed.
+lo_if, the LO-to-IF rejection (stretch, ten samples at tt, loif bench), reads 47.05 to 51.25 dB against 35 dB. iip3 reads −4.92 dBm at tt with its IM3 and fundamental slopes inside their checks. model_cg reads −0.14 (ss_cold) to +0.42 dB (ff_cold). The sequencer rows read seq_bench 0, seq_reset 0, seq_route 0, seq_setup 5.14 ns and seq_hold 0.26 ns.
 
-The project's own rows are tia_start, park_high, park_low, idd_park and seq_done (done high at the end of the co-simulated sequence); bias_pm, the phase margin of the vb_cg replica loop; testmode_mismatch, cg_mismatch, s11_mismatch and cg_sigma, ten fixed-seed mismatch samples at every corner, every sample judged, with the conversion gain's sigma at most 0.4 dB at each corner. The startup bench also prints the IF settling time with the tester's 100 nF coupling, which has no row (8.6 µs at tt, 14.8 at ss_hot, 17.7 at ss_cold and 4.3 at ff_cold).
+The startup bench also prints the IF settling time with the tester's 100 nF coupling, which has no row and which the tester procedure waits out. The tracking targets (Rin 42.5 to 53 Ω at every corner and sample, S11 of −10 dB, a spread of 1.0 dB) are missed after three recorded attempts and stand in `signoff/pending` with their best figures (design notes, Tracking): s11_tight and s11_mismatch_tight above, rin_mismatch below, and the goal cg_spread_tight_db at 1.38 dB (the locked spread goal, at most 3 dB, is met).
 
 ### Drawn blocks
 
@@ -55,11 +76,12 @@ Each drawn block has its own configuration of kind analog, judged by the same `m
 
 | Block | Area (µm²) | Signal wiring (fF) | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|---|---|
-| rapmix_micro | 669.1 | 138.9 | rin_ohm, real input impedance at 100 MHz (Ω) | 35 to 70 | 47.03 | 55.76 | 51.79 | 36.72 |
-| rapmix_quad | 3412.3 | 177.1 | lo_gate_db, LO at the gates over the LO pins at 2.4 GHz (dB) | ≥ −2 | −1.27 | −1.17 | −1.15 | −1.42 |
-| rapmix_bias_core | 5932.5 | 528.5 | ib_copy_ua, copy current at sense in test step 1, ten samples (µA) | 16.5 to 30 | 24.3 to 26.3 | 25.5 to 27.5 | 18.3 to 19.8 | 24.8 to 27.0 |
+| rapmix_micro | 669.1 | 138.9 | rin_ohm, real input impedance at 100 MHz (Ω) | 35 to 70 | 46.22 | 53.00 | 52.96 | 38.85 |
+| | | | rin_mismatch, the same over ten samples (Ω), pending | 42.5 to 53 | 44.70 to 47.23 | 51.56 to 54.04 | 50.71 to 54.29 | 37.27 to 39.82 |
+| rapmix_quad | 3412.3 | 177.1 | lo_gate_db, LO at the gates over the LO pins at 2.4 GHz (dB) | ≥ −2 | −1.27 | −1.14 | −1.15 | −1.42 |
+| rapmix_bias_core | 7116.8 | 777.9 | ib_copy_ua, copy current at sense in test step 1 at 1.8 V and 27 C, ten samples (µA) | 19.8 to 32.0 | 24.79 to 26.71 | 22.18 to 23.87 (ss) | | 27.57 to 29.73 (ff) |
 
-lo_gate_db was not run again on this revision. Signal wiring leaves out the isolated wells' area term, the capacitance between a MIM capacitor's plates and vdd to vss (`python3 doc/wiring.py build/extracted/CELL.spice`).
+ib_copy_ua is judged at the tester's condition at each process, against the window that `make tester-copy` derived on its own samples (Rapmix tester procedure). Signal wiring leaves out the isolated wells' area term, the capacitance between a MIM capacitor's plates and vdd to vss (`python3 doc/wiring.py build/extracted/CELL.spice`).
 
 The planted faults are caught. Three are entries of the main configuration, signoff/rapmix.toml: `tests/faults/m2_width.patch` (M2 at a tenth of its width in the schematic and in the layout script) fails s11 at every corner, `tests/faults/tia_feedback_length.patch` (the IF amplifier's feedback resistors 0.5 µm long instead of 3.5 µm) fails cg_tt, the conversion gain at tt, and moves the model bench's rt_ohm and both of its conversion gains, and `tests/faults/seq_skip_b.patch` (the sequencer steps from A_n straight to done) fails seq_bench. The fourth is an entry of signoff/rapmix_quad.toml: `tests/faults/quad_drain_swap.patch` (one quad drain on the wrong IF net in the layout script) fails lvs. The drawn core is shown in doc/layout.png, made by `make plot` from the built layouts.
 
@@ -75,7 +97,7 @@ The tests, pytest on the measurement code and then the same sign-off:
 
 Both install the Python packages in `requirements.txt` (numpy, scipy, pytest) first, build the layouts with Magic, compile the sequencer for co-simulation with Verilator (ngspice's vlnggen script) and compile the Verilog-A model with OpenVAF. `.ci/run` also installs make, patch and g++ from Debian and runs `make test`. The plots and the model's long records need matplotlib, which `make plot` and `make model-records` install from `doc/requirements.txt`.
 
-`signoff` is a tool this project needs and does not contain. It must be on PATH, with ngspice 45, Magic, netgen, KLayout, Verilator, Icarus Verilog, OpenVAF, OpenROAD and Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` and the sky130A kit under `$PDK_ROOT`. Only a run whose last line reads `SIGNOFF PASS` is signed off. The keys without a colon in `signoff/pending` are the project's own list and gate nothing: the nf stretch row, the power-down mode, the redrawn input stage, the three leaves not yet drawn and the later LO balun.
+`signoff` is a tool this project needs and does not contain. It must be on PATH, with ngspice 45, Magic, netgen, KLayout, Verilator, Icarus Verilog, OpenVAF, OpenROAD and Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` and the sky130A kit under `$PDK_ROOT`. Only a run whose last line reads `SIGNOFF PASS` is signed off. The keys without a colon in `signoff/pending` are the project's own list and gate nothing: the nf stretch row, the power-down mode, the redrawn input stage, the three leaves not yet drawn, the tester's gain limit, CI's CPU time and the later LO balun. The keys with a colon are rows of the configurations that are run and missed: the tracking targets (rin_mismatch, s11_tight, s11_mismatch_tight and the goal cg_spread_tight_db), each with its best figure.
 
 pytest keeps one listed miss (xfail): when a test-mode state change falls exactly on a measuring window's edge, the one time step that straddles it leaks into that window's amplitude. On the 10 µs steps of the stepped sources it was off by 0.02 mV against a 0.01 mV bound. On the sequencer's 6.4 µs steps the leak is 0.008 mV at most, so the case now passes (XPASS) and stays listed. The sequencer changes state 0.2 µs after each window ends.
 
@@ -120,8 +142,8 @@ The prediction's one constant k = 0.898 was fixed at tt on the extracted core of
 
 ## Release run
 
-`signoff run --release` was last run on the revision before the matched bias, where every configuration ended with SIGNOFF PASS. It was not run again on this revision, whose pending list is not empty (the nf stretch row and the parts of the plan not built yet), so a release run would end open.
+`signoff run --release` was last run on the revision before the matched bias, where every configuration ended with SIGNOFF PASS. It was not run again on this revision, whose pending list is not empty (the tracking targets, the nf stretch row and the parts of the plan not built yet), so a release run would end open.
 
 ## CI time
 
-The last complete `bash .ci/run` in a fresh clone with an empty HOME, before this revision, took 1069 s on an 8-core machine. This revision adds ten mismatch samples of the testmode bench at ss_hot (forty in all), s11 and bias-copy samples, a second iip3 transient and the model bench's mixer two-tone run. A clean-clone run of the revision before the 4% change had spent 35 minutes when it was stopped with the ss_hot, ss_cold and ff_cold testmode samples still to run (a testmode run takes 7 to 9 minutes when eight run at once), so the whole run is expected to take about 55 to 60 minutes on eight cores, over the 25-minute aim, and would not fit CI's 120 minutes on a 2-core machine. That time is the first item to mend.
+The clean-clone `bash .ci/run` of this revision, with an empty HOME on an 8-core machine, took 1396 s (23.3 minutes) of wall time and 164.3 CPU-minutes, both printed by .ci/run. The wall time is inside the 30-minute budget. The CPU time is over the 150-minute budget and stands in `signoff/pending` (ci_cpu_time): the forty mismatch samples of the testmode sample deck are the largest item, and a run takes about 1.7 times the CPU when eight run at once as when it runs alone (design notes, CI time). The run before the sample deck's and loif's records were shortened took 1604 s and 192.5 CPU-minutes.

@@ -42,36 +42,42 @@ Rapmix is a wideband, inductorless downconversion mixer for the receive path of 
 
 Min, typical and max are taken over the four corners of the specification: tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 125 C, resistors and capacitors high), ss_cold (ss, 1.62 V, −40 C, high) and ff_cold (ff, 1.98 V, −40 C, low). Typical is tt. Unless stated, the conditions are the bench conditions of the specification: LO at 2.40 GHz, RF at 2.44 GHz and −30 dBm from 50 Ω, IF at 40 MHz into 1 kΩ ‖ 1 pF.
 
-The source column says what was simulated. *Extracted* means the drawn core (rapmix_micro, rapmix_quad and rapmix_bias_core) from the netlists that Magic extracts from their layouts, capacitance only, with the IF amplifier, the test path and the bias replica loops as schematics with estimated wire loads; signoff's own table calls these runs "on the schematic" because three cells stay schematic. *Model* means the Verilog-A behavioural model with parameters fitted at that corner. Every figure was printed by the named bench in `make signoff` of this revision unless the run column names another command.
+The source column says what was simulated. *Extracted* means the drawn core (rapmix_micro, rapmix_quad and rapmix_bias_core) from the netlists that Magic extracts from their layouts, capacitance only, with the IF amplifier, the test path and the bias replica loops as schematics with estimated wire loads; signoff's own table calls these runs "on the schematic" because three cells stay schematic. *Model* means the Verilog-A behavioural model with parameters fitted at that corner. Every figure was printed by the named bench in the sign-off of this revision.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Conversion gain | 10.51 | 11.60 | 12.88 | dB | ≥ 7 | extracted | cg |
-| Conversion-gain spread over the corners |  | 2.37 |  | dB | ≤ 3 | extracted | cg |
-| Parked gain at 40 MHz | 15.86 | 16.15 | 16.95 | dB |  | extracted | cg |
-| Worst S11, 0.4 to 2.5 GHz | −10.62 | −10.62 | −9.74 | dB | ≤ −9 | extracted | s11 |
-| Input resistance at 100 MHz | 36.72 | 47.03 | 55.76 | Ω | 35 to 70 | extracted | rin_ohm, rapmix_micro configuration |
-| Test-mode prediction less conversion gain, k = 0.933 | −0.40 | 0.00 | +0.88 | dB | ±1.5 | extracted | testmode, sequencer co-simulated |
-| vb_cg replica loop phase margin | 59.2 | 59.6 | 64.0 | deg | ≥ 45 | extracted | bias_loop |
-| Bias-current copy at sense into 0.9 V, ten samples a corner | 18.3 |  | 27.5 | µA | 16.5 to 30 | extracted | ib_copy_ua, rapmix_bias_core configuration |
-| IIP3, two tones at 2.440 and 2.450 GHz, Pin at the rf pin |  | −4.95 |  | dBm | ≥ −8 | extracted, before the 4% change | iip3 (tt only) |
-| Supply current, 1.8 V, 27 C, each process | 3.36 | 3.90 | 4.71 | mA | ≤ 8 | extracted | idd |
-| IF amplifier differential phase margin | 74.6 | 74.6 | 78.1 | deg | ≥ 45 | extracted | tia_loop |
-| IF amplifier common-mode phase margin | 85.6 | 85.9 | 87.4 | deg | ≥ 45 | extracted | tia_loop |
-| Bias start-up, 95% of current after a 1 µs supply ramp | 2.36 | 2.97 | 4.31 | µs | ≤ 10 | extracted | startup |
-| IF common mode settled after power-up, 100 pF coupling | 1.27 | 1.51 | 2.53 | µs | ≤ 10 | extracted | startup |
-| IF common mode settled after power-up, tester's 100 nF | 4.3 | 8.6 | 17.7 | µs |  | extracted | startup |
-| DSB noise figure, estimate from .noise with the quad parked | 14.85 | 15.71 | 17.57 | dB | ≤ 15 (stretch, missed) | extracted, before the 4% change | nf |
-| LO-to-IF rejection, worst of 10 mismatch samples at tt |  | 46.80 |  | dB | ≥ 35 (stretch) | extracted, before the 4% change | loif |
-| Model conversion gain less the transistors' | −0.16 | +0.25 | +0.39 | dB | ±0.5 | model against extracted, before the 4% change | model |
+| Conversion gain | 10.99 | 11.75 | 12.37 | dB | ≥ 7 | extracted | cg |
+| Conversion-gain spread over the corners |  | 1.38 |  | dB | ≤ 3 | extracted | cg |
+| Conversion gain over ten mismatch samples a corner | 10.74 |  | 12.68 | dB | ≥ 7 | extracted | testmode_samples |
+| Conversion-gain sigma over ten samples, each corner | 0.17 |  | 0.25 | dB | ≤ 0.4 | extracted | testmode_samples |
+| Worst S11, 0.4 to 2.5 GHz | −10.76 | −10.67 | −9.92 | dB | ≤ −9 | extracted | s11 |
+| Worst S11 over ten mismatch samples a corner | −10.80 |  | −9.72 | dB | ≤ −9 | extracted | s11 |
+| Input resistance at 100 MHz | 38.85 | 46.22 | 53.00 | Ω | 35 to 70 | extracted | rin_ohm, rapmix_micro configuration |
+| Test-mode prediction less conversion gain, k = 0.898 | −0.39 | 0.00 | +0.45 | dB | ±1.5 | extracted | testmode, sequencer co-simulated |
+| The same over ten mismatch samples a corner | −0.67 |  | +0.53 | dB | ±1.5 | extracted | testmode_samples |
+| Bias-current copy at sense into 0.9 V, 1.8 V and 27 C, ten samples at tt, ss and ff | 22.18 |  | 29.73 | µA | 19.8 to 32.0 | extracted | ib_copy_ua, rapmix_bias_core configuration |
+| IIP3, two tones at 2.440 and 2.450 GHz, Pin at the rf pin |  | −4.92 |  | dBm | ≥ −8 | extracted | iip3 (tt only) |
+| Supply current, 1.8 V, 27 C, each process | 3.53 | 4.01 | 4.56 | mA | ≤ 8 | extracted | idd |
+| IF amplifier differential phase margin | 73.7 | 74.9 | 78.9 | deg | ≥ 45 | extracted | tia_loop |
+| IF amplifier common-mode phase margin | 85.7 | 86.3 | 86.8 | deg | ≥ 45 | extracted | tia_loop |
+| vb_cg replica loop phase margin | 62.4 | 62.4 | 67.9 | deg | ≥ 55 | extracted | bias_loop |
+| vlo_cm loop phase margin | 68.3 | 68.3 | 100.8 | deg | ≥ 45 | extracted | lo_loop |
+| vpark loop phase margin, tt and ff_cold (clipped at the slow corners, peak return ratio −42.9 dB or lower) | 70.4 | 70.4 | 71.6 | deg | ≥ 45 | extracted | park_loop |
+| Constant-gm core amplifier phase margin | 71.1 | 74.0 | 75.9 | deg | ≥ 45 | extracted | core_loop |
+| Bias start-up, 95% of current after a 1 µs supply ramp | 0.95 | 1.05 | 1.17 | µs | ≤ 10 (project row ≤ 2) | extracted | startup |
+| IF common mode settled after power-up, 100 pF coupling | 1.27 | 1.48 | 2.23 | µs | ≤ 10 | extracted | startup |
+| IF common mode settled after power-up, tester's 100 nF | 4.1 | 8.6 | 17.4 | µs |  | extracted | startup |
+| DSB noise figure, estimate from .noise with the quad parked | 15.04 | 15.96 | 17.56 | dB | ≤ 15 (stretch, missed) | extracted | nf |
+| LO-to-IF rejection, worst of 10 mismatch samples at tt |  | 47.05 |  | dB | ≥ 35 (stretch) | extracted | loif |
+| Model conversion gain less the transistors' | −0.14 | +0.28 | +0.42 | dB | ±0.5 | model against extracted | model |
 
-Rows marked "before the 4% change" were printed by the sign-off of the revision before the replica stack was widened by 4%, which lowered the branch current by about 4%. The other rows were printed by `signoff sim` on this revision's circuits, or, for the supply current, loop margins and start-up, by the unfinished clean-clone run of this revision. The mismatch rows of the sign-off (S11, conversion gain and its sigma, and prediction error, ten samples at every corner) are not quoted, because the clean-clone run of this revision did not finish in the time available.
+Every figure was printed by the clean-clone `bash .ci/run` of this revision (its `make test`), from values.csv of each configuration. The sampled rows judge ten fixed-seed mismatch samples at each of the four corners; the bias copy judges its samples at the tester's condition of 1.8 V and 27 C at each process.
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It is taken against the source resistor at 290 K with both gains referred to the source EMF, and it misses the specification's 15 dB stretch limit at tt, ss_hot and ff_cold.
+The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It is taken against the source resistor at 290 K with both gains referred to the source EMF, and it misses the specification's 15 dB stretch limit at every corner.
 
 ## Model records
 
-The long records use the Verilog-A model with the parameters that the model bench fitted at tt (`make model-records`). They come from the model, not from the transistors. The records and plots below were made with the model and bias before the matched bias and were not made again, so they describe the previous revision.
+The long records use the Verilog-A model with the parameters that the model bench fitted at tt (`make model-records`). They come from the model, not from the transistors. The records and plots below were made with the model and bias before the matched bias and were not made again, so they describe an earlier revision.
 
 | Record | Value | Limit | Result | Source |
 |---|---|---|---|---|
@@ -91,7 +97,7 @@ IIP3 against tone spacing reads −4.28, −4.31, −4.46, −4.54, −4.67 and 
 
 ## Test mode and sequencer
 
-The test mode and the tester's readings are given in the Rapmix tester procedure. The prediction is CG_pred = k · (2/π) · ((A_p − A_n) − (B_p − B_n)) / (2 · V_rf) with k = 0.933, and a part passes at the gain limit of the tester procedure.
+The test mode and the tester's readings are given in the Rapmix tester procedure. The prediction is CG_pred = k · (2/π) · ((A_p − A_n) − (B_p − B_n)) / (2 · V_rf) with k = 0.898. The tester's gain limit is not derived for this revision (tester procedure), so no part may be released on it yet.
 
 | Parameter | Value | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|
@@ -109,7 +115,7 @@ The test mode and the tester's readings are given in the Rapmix tester procedure
 |---|---|---|
 | rapmix_micro | 669.1 | 138.9 |
 | rapmix_quad | 3412.3 | 177.1 |
-| rapmix_bias_core | 5932.5 | 528.5 |
+| rapmix_bias_core | 7116.8 | 777.9 |
 
 Signal wiring is the extracted capacitance on each block's signal nets, each coupling counted once, without the isolated wells' area term, the capacitance between a MIM capacitor's plates and the capacitance between vdd and vss. The design notes give it net by net. Each drawn block passes DRC in the kit's KLayout deck and Magic's full rules and matches its schematic in netgen. Density and antenna rules are not run on the drawn blocks. rapmix_tia, rapmix_bias_ref and rapmix_test are not drawn yet.
 

@@ -142,16 +142,16 @@ The estimate is 2.7% at tt and 3.3% at ss_cold, with xrc. Ten sampled operating 
 
 ### Mismatch runs
 
-Every sampled row runs its ten fixed-seed samples at all four corners. On this revision's circuit, extracted core, the integration run (`signoff sim signoff/rapmix.toml testmode testmode_samples s11 park_loop lo_loop --corner tt,ss_hot,ss_cold,ff_cold`) gave:
+Every sampled row runs its ten fixed-seed samples at all four corners. The clean-clone run of this revision (values.csv of `make test`, extracted core) gave:
 
 | Corner | pred_err_db over samples (dB) | cg_db over samples (dB) | Sigma of cg_db (dB) | s11_max_db over samples (dB) |
 |---|---|---|---|---|
-| tt | −0.176 to +0.156 | 11.44 to 12.00 | 0.175 | −10.75 to −10.59 |
-| ss_hot | +0.410 to +0.539 | 10.74 to 11.26 | 0.170 | −10.19 to −9.91 |
-| ss_cold | −0.471 to −0.268 | 10.89 to 11.65 | 0.254 | −10.14 to −9.72 |
-| ff_cold | −0.657 to −0.152 | 11.95 to 12.66 | 0.216 | −10.80 to −10.65 |
+| tt | −0.189 to +0.144 | 11.45 to 12.01 | 0.175 | −10.75 to −10.58 |
+| ss_hot | +0.406 to +0.535 | 10.74 to 11.26 | 0.170 | −10.19 to −9.91 |
+| ss_cold | −0.479 to −0.277 | 10.90 to 11.66 | 0.255 | −10.14 to −9.72 |
+| ff_cold | −0.674 to −0.170 | 11.97 to 12.68 | 0.216 | −10.80 to −10.65 |
 
-testmode_mismatch, cg_mismatch, cg_sigma and s11_mismatch are met at every corner. The clean-clone CI's values.csv holds the same rows (README, Results).
+testmode_mismatch, cg_mismatch, cg_sigma and s11_mismatch are met at every corner. The tighter S11 target of the tracking budget (−10 dB) is missed on 16 of the 40 samples (Tracking).
 
 ## Tracking
 
@@ -315,7 +315,7 @@ The nf bench with the quad parked, at tt on the schematic, with each generator's
 
 The filter between the vb_cg loop and M1's gate took the loop from 79% of the parked output noise to under 1%. M3's drain noise current passes through the parked switch into the IF amplifier without any division.
 
-The estimate first took the source's noise at the simulation temperature and referred both gains to the rf pin, and read 15.10 to 15.60 dB over the corners. measure.nf now takes the noise factor against the source resistor at 290 K, F = 1 + (v_n,in² − 4kT_sim·Rs)/(4kT0·Rs), where v_n,in is ngspice's input-referred density, which is referred to the source EMF (checked with a noiseless 50 Ω load, which reads exactly √(4kT·50)), and it refers both the parked gain and the conversion gain to the EMF node rf_src. With the matched bias on the extracted core the nf bench reads 15.71 dB at tt, 17.57 dB at ss_hot, 14.85 dB at ss_cold and 15.06 dB at ff_cold (`signoff sim` of this revision's circuits), so the stretch row is missed at three corners and stays in signoff/pending. The noise contributors and the attempts at the row belong to the quieter input stage, which is not built yet.
+The estimate first took the source's noise at the simulation temperature and referred both gains to the rf pin, and read 15.10 to 15.60 dB over the corners. measure.nf now takes the noise factor against the source resistor at 290 K, F = 1 + (v_n,in² − 4kT_sim·Rs)/(4kT0·Rs), where v_n,in is ngspice's input-referred density, which is referred to the source EMF (checked with a noiseless 50 Ω load, which reads exactly √(4kT·50)), and it refers both the parked gain and the conversion gain to the EMF node rf_src. With the 1 µm matched core the nf bench read 15.71 (tt), 17.57 (ss_hot), 14.85 (ss_cold) and 15.06 dB (ff_cold). With the core at the input diode's geometry it reads 15.96, 17.56, 15.04 and 15.18 dB (clean-clone run of this revision), so the stretch row is missed at every corner and stays in signoff/pending. The branch carries a few percent more at the cold corners than before, which the input-referred figure follows. The noise contributors and the attempts at the row belong to the quieter input stage, which is not built yet.
 
 ## Behavioural model
 
@@ -398,7 +398,11 @@ Each maximum step, settling time and record length below was changed only where 
 | loif | 5 ps | 10 ps | yes |
 | idd | 5 ps | 10 ps | yes |
 | iip3 | 5 ps | 10 ps | no, the backed-off intercept moved by 0.031 dB at tt |
+| testmode_samples, RF record | 50 ns window after 50 ns | 25 ns window (one IF cycle) after 30 ns, 55 ns record | yes, within 0.018 dB on the sign-off's forty samples and the nominal runs |
+| loif, record | 50 ns window after 10 ns | 25 ns window after 10 ns, 35 ns record | yes, within 0.004 dB on the sign-off's ten samples |
 | model | every run under the LO at 5 ps | common-source level and transistor conversion gain at 10 ps, two-tone and Verilog-A runs at 5 ps | yes |
+
+The two records were shortened after the first clean-clone run of this revision, which took 192.5 CPU-minutes against the 150 of the budget. The windows were first evaluated on that run's own records (every sample of testmode_samples at the four corners, the nominal testmode and cg records, and the ten loif samples), for example a window of 25 ns after 25 ns moved cg_db by up to 0.027 dB and was not kept, while 25 ns after 30 ns moved it by 0.018 dB at most. The shortened decks were then run with the same seeds (`signoff sim signoff/rapmix.toml testmode_samples --corner ss_cold,ff_cold` and `signoff sim signoff/rapmix.toml loif`) and read within 0.018 dB (cg_db, pred_err_db) and 0.003 dB (lo_if_db) of that run's values.csv. The co-simulated testmode deck and the cg, nf and model benches keep the specification's 50 ns window after 50 ns, because the locked rows judge the conversion gain as the specification defines it.
 
 A maximum step of 20 ps under the LO was tried on the cg bench at tt. ngspice's own truncation-error control then sets the step, so the run cost the same 54 s as at 10 ps while cg_db moved by −0.008 dB, and 10 ps was kept.
 
@@ -571,6 +575,28 @@ The kept settings run the common-source level and the transistors' conversion ga
 | iip3_model_dbm | ss_cold | −10.5012 | −10.5015 | −0.0003 |
 | iip3_model_dbm | ff_cold | −6.0812 | −6.0813 | −0.0000 |
 
+## CI time
+
+The clean-clone `bash .ci/run` prints its wall time and its CPU time (the children's user and system time, read from /proc when the script exits). The first complete run of this revision took 1604 s and 192.5 CPU-minutes, the run after the sample deck's and loif's records were shortened (Step settings) 1396 s and 164.3 CPU-minutes, on an 8-core machine with every sampled row at four corners. The wall time is inside the 30-minute budget and the CPU time is not, so the item stands in signoff/pending.
+
+The run folders' times of the first run show where the CPU went (duration of each ngspice run, which runs on one thread; the model bench from its command log):
+
+| Bench | Runs | Seconds a run, eight at once | CPU-minutes |
+|---|---|---|---|
+| testmode_samples | 40 | 128 (about 80 after the change) | 85.6 (about 53) |
+| model | 4 | 300 to 364 | about 22 |
+| testmode, co-simulated | 4 | 193 | 12.9 |
+| loif | 10 | 72 (about 47 after the change) | 12.1 (about 8) |
+| s11 | 44 | 12 | 9.0 |
+| nf | 4 | 125 | 8.3 |
+| iip3 | 1 | 455 | 7.6 |
+| cg | 4 | 111 | 7.4 |
+| bias_copy, rapmix_bias_core configuration | 30 | 11 | 5.3 |
+| startup, idd, tia_loop and the four bias loops | 4 each | 19 to 43 | 14.1 |
+| faults, micro_rin, lo_gate, seq_sim, seq_flow, layouts, pytest | | | about 10 |
+
+A sample-deck run took 76 s of CPU alone with the machine at a load of about five, and 128 s with eight running at once, so the same work costs about 1.7 times as much CPU on eight busy cores, and two cores would spend less of it. The remaining savings lie in the co-simulated testmode deck and the cg, nf and model benches, which keep the specification's 50 ns window after 50 ns because the locked rows judge the conversion gain as the specification defines it, and in the model bench's two-tone run, which keeps 5 ps steps (Step settings).
+
 ## Bias-current copy at the test condition
 
 The tester reads the copy only at its own condition, 1.8 V and 27 C, so its window comes from the copy at that condition for each process, on a draw of samples of its own. `make tester-copy` runs the bias_copy bench (rapmix_bias_core configuration through benches/tester_copy.toml, extracted core) with ten samples of seed 2 at tt, ss and ff at the test condition, and measure.limits takes each process's mean ± 4.50 sample sigmas (the one-sided tolerance factor for three-sigma coverage at 90% confidence from ten samples), the union over the three, widened at each edge by the ammeter's stated error of 1% of the reading plus 0.1 µA.
@@ -714,18 +740,6 @@ With the added 20 pF returned to vss, tia_settle_us grew by 0.01 to 0.14 µs at 
 ### Third-order products and the model's own runs at 10 ps
 
 Moving every run of the model bench under the LO to 10 ps moved the transistors' intercept by up to 0.021 dB, the fitted a3 by about a tenth at tt, and the model's conversion gain at ss_hot by 0.028 dB with the same parameters, so cg_err_db moved by 0.031 dB there. The iip3 bench at 10 ps moved its backed-off intercept by 0.031 dB at tt. The third-order products lie about 50 dB below the tones (an intercept near −5 dBm against −30 dBm tones), so their phasors need the finer step. Why the model's own conversion gain is step-sensitive at ss_hot was not looked into. The two-tone runs, the iip3 bench and the Verilog-A runs keep 5 ps, and only the transistor runs that give a level or a conversion gain use 10 ps.
-
-## Operating point of the test-mode runs
-
-A run of mismatch sample 9 at ff_cold on the previous bias reached its operating point only through ngspice's transient fallback ("Transient op started" in run.log), which can leave a bistable node undetermined. On this revision no testmode run needs it:
-
-| Run | Deck | Operating point of the RF run | Operating point of the test-mode run |
-|---|---|---|---|
-| ff_cold, nominal, `signoff sim signoff/rapmix.toml testmode --corner ff_cold --samples 0` | co-simulated, 5 ps and 5 ns | dynamic gmin stepping | dynamic gmin stepping |
-| ff_cold, sample 9, copy of the nominal sample-deck run folder with MC_MM_SWITCH=1 and seed 9 | sample deck, 5 ps and 5 ns | true gmin stepping, after dynamic gmin stepping failed | dynamic gmin stepping |
-| ff_cold, sample 9 of `signoff sim signoff/rapmix.toml testmode_samples --corner ff_cold` | sample deck as kept, 10 ps and 20 ns | true gmin stepping, after dynamic gmin stepping failed | dynamic gmin stepping |
-
-No run.log of the runs behind these notes (cg, nf, loif, iip3, idd, s11, tia_loop, bias_loop, startup, testmode and the sample deck at the four corners, and the samples at ss_hot and ff_cold, more than a hundred runs) contains "Transient op", and the ones that needed source stepping completed it. The sample deck starts its control pins low and holds test and rst_n high, which is the sequencer's idle step under a tester, so its operating point is found in that defined state. rapmix_test holds no latch, since it decodes its controls with static gates, and the co-simulated sequencer's outputs are gated by test, which is low at the operating point of both of that deck's runs. The case was therefore left as it is, with no initial condition added. The previous bias could rest with vlo_cm and its replica stack at zero (design failures, vlo_cm and the replica stack could both rest at zero), which may be what the fallback met, but that was not run again on the old circuit.
 
 ### Clipped loops had no margin to read
 

@@ -55,7 +55,7 @@ k was fixed once at tt on the extracted core of this revision (design notes, Par
 
 The test runs at 1.8 V and 27 C. A part must keep 7 dB of conversion gain at every condition of the specification, and the tester sees only its prediction at the test condition. For each of ten fixed-seed mismatch samples, the fall of its conversion gain from the test condition to the worst condition of the specification at its process (ss: the lower of ss_hot and ss_cold; ff: ff_cold; tt: the test condition itself, which is the tt corner), never less than zero, is added to its prediction error at the test condition. The guard band is the mean of that sum plus k_t times its sample sigma, taken at the worst process, plus the tester's ratio error between its sense and rf channels. k_t = 4.50 is the one-sided normal tolerance factor for ten samples, 99.87% coverage (three sigma) and 90% confidence, computed from the noncentral t distribution. The gain limit is the specification's 7 dB plus the guard band.
 
-The gain budget has not been computed for this revision. The quieter input stage and the drawing of the remaining leaves will still move the conversion gain and the prediction error, so `make tester-limits` is run on the final circuit, and until then no guard band is quoted here, the item stands in signoff/pending (tester_limits) and no part may be released on this procedure. The sign-off's own mismatch rows judge the prediction error of every sample at all four corners in the meantime (−0.66 to +0.54 dB on this revision, design notes, Mismatch runs).
+The gain budget has not been computed for this revision. The quieter input stage and the drawing of the remaining leaves will still move the conversion gain and the prediction error, so `make tester-limits` is run on the final circuit, and until then no guard band is quoted here, the item stands in signoff/pending (tester_limits) and no part may be released on this procedure. The sign-off's own mismatch rows judge the prediction error of every sample at all four corners in the meantime (−0.67 to +0.53 dB in the clean-clone run of this revision).
 
 The bias-copy window comes from the copy at the test condition, because the tester never sees a part elsewhere. `make tester-copy` runs the bias_copy bench on the extracted bias core with ten mismatch samples of its own (seed 2, not the sign-off's) at tt, ss and ff at 1.8 V and 27 C. The window is the union over the three processes of each one's sample mean ± k_t times its sample sigma, widened at each edge by the ammeter's error (1% of the reading plus 0.1 µA).
 
