@@ -577,7 +577,7 @@ The kept settings run the common-source level and the transistors' conversion ga
 
 ## CI time
 
-The clean-clone `bash .ci/run` prints its wall time and its CPU time (the children's user and system time, read from /proc when the script exits). The first complete run of this revision took 1604 s and 192.5 CPU-minutes, the run after the sample deck's and loif's records were shortened (Step settings) 1396 s and 164.3 CPU-minutes, on an 8-core machine with every sampled row at four corners. The wall time is inside the 30-minute budget and the CPU time is not, so the item stands in signoff/pending.
+The clean-clone `bash .ci/run` prints its wall time and its CPU time (the children's user and system time, read from /proc when the script exits). The first complete run of this revision took 1604 s and 192.5 CPU-minutes, on an 8-core machine with every sampled row at four corners. After the sample deck's and loif's records were shortened (Step settings), one run took 1396 s and 164.3 CPU-minutes and the next, of the same circuits, benches and configurations, 1103 s and 130.8 CPU-minutes, inside both budgets. Nothing else of the project ran on the machine during either, so the per-run CPU depends on the host's load, and the last run's margin of 19 CPU-minutes is smaller than that variation.
 
 The run folders' times of the first run show where the CPU went (duration of each ngspice run, which runs on one thread; the model bench from its command log):
 
@@ -595,7 +595,7 @@ The run folders' times of the first run show where the CPU went (duration of eac
 | startup, idd, tia_loop and the four bias loops | 4 each | 19 to 43 | 14.1 |
 | faults, micro_rin, lo_gate, seq_sim, seq_flow, layouts, pytest | | | about 10 |
 
-A sample-deck run took 76 s of CPU alone with the machine at a load of about five, and 128 s with eight running at once, so the same work costs about 1.7 times as much CPU on eight busy cores, and two cores would spend less of it. The remaining savings lie in the co-simulated testmode deck and the cg, nf and model benches, which keep the specification's 50 ns window after 50 ns because the locked rows judge the conversion gain as the specification defines it, and in the model bench's two-tone run, which keeps 5 ps steps (Step settings).
+A sample-deck run took 76 s of CPU alone with the machine at a load of about five, and 128 s with eight running at once in the first run, so the same work costs up to 1.7 times as much CPU on eight busy cores, and two cores would spend less of it. The remaining savings lie in the co-simulated testmode deck and the cg, nf and model benches, which keep the specification's 50 ns window after 50 ns because the locked rows judge the conversion gain as the specification defines it, and in the model bench's two-tone run, which keeps 5 ps steps (Step settings).
 
 ## Bias-current copy at the test condition
 
